@@ -1,0 +1,32 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+cells := $(wildcard cells/*.sch)
+netlists := $(patsubst cells/%.sch,build/netlist/%.spice,$(cells))
+
+.PHONY: all netlists array check-array test clean
+
+all: netlists check-array
+
+netlists: $(netlists)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+array: netlist/queltra_array.spice
+
+netlist/queltra_array.spice: scripts/array.py
+	$(PYTHON) scripts/array.py > $@
+
+check-array:
+	$(PYTHON) scripts/array.py | diff -q - netlist/queltra_array.spice
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
