@@ -4,9 +4,9 @@ PYTHON ?= python3
 cells := $(wildcard cells/*.sch)
 netlists := $(patsubst cells/%.sch,build/netlist/%.spice,$(cells))
 
-.PHONY: all netlists array check-array test clean
+.PHONY: all netlists stimulus array check-array test check typical clean
 
-all: netlists check-array
+all: netlists stimulus check-array
 
 netlists: $(netlists)
 
@@ -16,6 +16,11 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+stimulus: build/stimulus/march.inc
+
+build/stimulus/march.inc: scripts/stimulus.py queltra/pattern.py
+	$(PYTHON) scripts/stimulus.py build/stimulus
 
 array: netlist/queltra_array.spice
 
@@ -27,6 +32,14 @@ check-array:
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# the test command: unit tests, then the whole sign-off
+check: test
+	signoff run signoff/queltra.toml
+
+# the macro at typical: the march, with its figures
+typical: all
+	signoff sim signoff/queltra.toml march --corner tt
 
 clean:
 	rm -rf build

@@ -1,6 +1,4 @@
 * queltra_column: one column's precharge, write driver, sense amplifier and output latch
-.include ../build/netlist/queltra_precharge.spice
-.include ../build/netlist/queltra_sense.spice
 
 .subckt queltra_column BL BLB PREB WREN DR SAE LATCH Q VDD VSS
 Xprecharge BL BLB PREB WREN DR VDD VSS queltra_precharge

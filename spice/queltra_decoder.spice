@@ -1,5 +1,4 @@
 * queltra_decoder: static nand4 row select and drivers, one queltra_rowdrv a row
-.include ../build/netlist/queltra_rowdrv.spice
 
 .subckt queltra_decoder AR0 AR1 AR2 AR3 ARB0 ARB1 ARB2 ARB3 WLEN RDEN WREN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 

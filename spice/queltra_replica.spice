@@ -1,13 +1,9 @@
 * queltra_replica: replica column with its own row driver and precharge
-.include ../build/netlist/queltra_rowdrv.spice
-.include ../build/netlist/queltra_repcell.spice
-.include ../build/netlist/queltra_bitcell.spice
-.include ../build/netlist/queltra_precharge.spice
 
 .subckt queltra_replica PREB WLEN RDEN RBLB VDD VSS
 
-* row driver copy, selected by RDEN so the replica fires on reads only
-Xdriver VDD VDD VDD RDEN WLEN RDEN VSS RWLREP RRWL RFB VDD VSS queltra_rowdrv
+* row driver copy, always selected, with RDEN on its wordline enable so the replica fires on reads only
+Xdriver VDD VDD VDD VDD RDEN RDEN VSS RWLREP RRWL RFB VDD VSS queltra_rowdrv
 
 * k = 4 replica cells
 Xrep0 RBLB RWLREP VDD VSS queltra_repcell

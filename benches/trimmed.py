@@ -1,0 +1,175 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from queltra import pattern
+from queltra.readback import measure_run
+from queltra.waveform import measure_pulses, measure_splits, probe_names, read_probes, shortest_pulse, smallest_split
+
+CODE = 7
+CELLS = ["queltra_bitcell", "queltra_rowdrv", "queltra_precharge", "queltra_sense", "queltra_repcell",
+         "queltra_timer", "queltra_array"]
+FAILURE = re.compile(r"error|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
+PROBES = "probes.txt"
+NOTE = ("note: trim search not built, code fixed at 7; model_split_error_pct, split_code0_mv and split_code1_mv "
+        "are not measured because the split model and the code sweep are not built")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
+        values[name] = os.environ[name]
+    try:
+        values["SIGNOFF_VDD"] = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a supply: {values['SIGNOFF_VDD']!r}")
+    return values
+
+
+def check_inputs(header, netlist, stimulus, sequence):
+    header_text = Path(header).read_text()
+    if not re.search(r"^\s*\.param\s+vdd\s*=", header_text, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"{header}: no .param vdd")
+
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE))
+    missing = [cell for cell in CELLS if cell not in {name.lower() for name in defined}]
+    if missing:
+        raise BenchError(f"{netlist}: no subcircuit {', '.join(missing)}")
+
+    # a stimulus older than the pattern would drive another sequence than the one measured
+    if not stimulus.is_file():
+        raise BenchError(f"{stimulus} is missing, run make stimulus")
+    written = set(stimulus.read_text().splitlines())
+    lines, stop_ns = pattern.stimulus(pattern.SEQUENCES[sequence]())
+    if f".param stop_ns={stop_ns:g}" not in written or not set(lines) <= written:
+        raise BenchError(f"{stimulus} does not match the {sequence} sequence, run make stimulus")
+
+
+def deck(header, netlist, stimulus, pdk_root, sequence):
+    stdcells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    clock_and_q = " ".join(["v(clk)"] + [f"v(q{bit})" for bit in range(pattern.BITS)])
+    probes = " ".join(probe_names())
+    return f"""trimmed: whole macro at code {CODE}, {sequence} sequence at {pattern.PERIOD_NS:g} ns
+.include {header}
+.include {netlist}
+.include {ROOT / 'spice/queltra.spice'}
+.include {stdcells}
+.include {stimulus}
+.include {ROOT / 'benches/macro.inc'}
+
+.param trim0=1 trim1=1 trim2=1
+.csparam stop={{stop_ns*1e-9}}
+.option method=gear reltol=1e-4
+
+.save {clock_and_q}
+.save {probes}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n $&stop
+wrdata readback.txt {clock_and_q}
+wrdata {PROBES} {probes}
+.endc
+.end
+"""
+
+
+def simulate(run):
+    log = run / "ngspice.log"
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=output, stderr=subprocess.STDOUT)
+    if status.returncode != 0:
+        raise BenchError(f"ngspice exited with {status.returncode}, see {log}")
+    failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURE.search(line)]
+    if failures:
+        raise BenchError(f"ngspice: {failures[0]} (and {len(failures) - 1} more lines), see {log}")
+    for name in ("readback.txt", PROBES):
+        if not (run / name).is_file():
+            raise BenchError(f"ngspice wrote no {name}, see {log}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--sequence", default="backgrounds", choices=sorted(pattern.SEQUENCES),
+                        help=argparse.SUPPRESS)
+    sequence = parser.parse_args().sequence
+
+    try:
+        env = environment()
+        run = Path(env["SIGNOFF_DIR"]).resolve()
+        stimulus = ROOT / "build/stimulus" / f"{sequence}.inc"
+        header, netlist = Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve()
+        check_inputs(header, netlist, stimulus, sequence)
+
+        for stale in ("readback.txt", PROBES, "ngspice.log"):
+            (run / stale).unlink(missing_ok=True)
+        (run / "sequence.txt").write_text(sequence + "\n")
+        (run / "deck.sp").write_text(deck(header, netlist, stimulus, env["PDK_ROOT"], sequence))
+        simulate(run)
+    except (OSError, BenchError) as error:
+        sys.exit(f"trimmed: {error}")
+
+    vdd = env["SIGNOFF_VDD"]
+    accesses = pattern.SEQUENCES[sequence]()
+    print(NOTE, file=sys.stderr)
+    print(f"trim_code = {CODE}")
+    failures = []
+
+    # each figure stands alone, so one failed measurement leaves the others printed
+    try:
+        readback = measure_run(run, vdd)
+        print(f"errors = {readback.errors}")
+        print(f"reads_measured = {readback.reads_measured}")
+        print(f"reads_expected = {readback.reads_expected}")
+        missing = readback.first_unmeasured
+        if missing is not None:
+            bits = " ".join(f"q{bit}" for bit in missing.untimed)
+            failures.append(f"read {missing.number} (clock edge {missing.edge_ns:g} ns, expected "
+                            f"{missing.expected:#06x}) not measured, no crossing on {bits}")
+        elif readback.read_access_ns is None:
+            failures.append("no read was timed")
+        else:
+            print(f"read_access_ns = {readback.read_access_ns:.4f}")
+    except (OSError, ValueError) as error:
+        failures.append(f"read back: {error}")
+
+    try:
+        probes = read_probes(run / PROBES)
+    except (OSError, ValueError) as error:
+        failures.append(f"probes: {error}")
+        probes = None
+
+    if probes is not None:
+        try:
+            split, access, column = smallest_split(measure_splits(probes, accesses, vdd))
+            print(f"split_mv = {split:.2f}")
+            print(f"smallest split at access {access}, column {column}", file=sys.stderr)
+        except ValueError as error:
+            failures.append(f"split: {error}")
+
+        try:
+            pulse = shortest_pulse(measure_pulses(probes, accesses, vdd))
+            print(f"write_pulse_ns = {pulse.width_ns:.4f}")
+            print(f"shortest write pulse at access {pulse.access}, wl{pulse.address}", file=sys.stderr)
+        except ValueError as error:
+            failures.append(f"write pulse: {error}")
+
+    if failures:
+        sys.exit("trimmed: " + "\ntrimmed: ".join(failures))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,231 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from queltra import pattern
+
+SIGNALS = 1 + pattern.BITS
+CLOCK_LOOKBACK_NS = 1.0
+SAMPLE_FRACTION = 0.9
+
+
+class ReadbackError(ValueError):
+    pass
+
+
+class WaveformError(ReadbackError):
+    pass
+
+
+class TruncatedError(WaveformError):
+    pass
+
+
+class SequenceError(ReadbackError):
+    pass
+
+
+class ClockError(ReadbackError):
+    pass
+
+
+@dataclass(frozen=True)
+class Waveform:
+    time_ns: np.ndarray
+    clock: np.ndarray
+    bits: np.ndarray  # one row per Q bit, q0 first
+
+
+@dataclass(frozen=True)
+class Read:
+    number: int
+    edge_ns: float
+    expected: int
+    clock_ns: float
+    word: int
+    access_ns: tuple  # per bit, None where untimed
+    untimed: tuple  # correct bits with no crossing, which leave the read unmeasured
+
+    @property
+    def errors(self):
+        return bin((self.word ^ self.expected) & pattern.MASK).count("1")
+
+    @property
+    def measured(self):
+        return not self.untimed
+
+
+@dataclass(frozen=True)
+class Readback:
+    reads: tuple
+
+    @property
+    def errors(self):
+        return sum(read.errors for read in self.reads)
+
+    @property
+    def reads_measured(self):
+        return sum(read.measured for read in self.reads)
+
+    @property
+    def reads_expected(self):
+        return len(self.reads)
+
+    @property
+    def worst(self):
+        """(access ns, read number, bit) of the slowest timed bit, or None."""
+        timed = [(access, read.number, bit)
+                 for read in self.reads
+                 for bit, access in enumerate(read.access_ns) if access is not None]
+        return max(timed, default=None)
+
+    @property
+    def read_access_ns(self):
+        worst = self.worst
+        return None if worst is None else worst[0]
+
+    @property
+    def first_unmeasured(self):
+        return next((read for read in self.reads if not read.measured), None)
+
+
+def read_waveform(path):
+    """Read the clock and Q waveforms written by wrdata, in either column form."""
+    path = Path(path)
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            if not rows and _is_header(fields):
+                continue
+            raise WaveformError(f"{path}:{number}: not a number in {line!r}")
+        if rows and len(values) != len(rows[0]):
+            raise WaveformError(f"{path}:{number}: {len(values)} columns, earlier lines have {len(rows[0])}")
+        rows.append(values)
+
+    if not rows:
+        raise WaveformError(f"{path}: no data")
+    data = np.array(rows)
+    columns = data.shape[1]
+    if columns == 2 * SIGNALS:
+        # wrdata repeats the scale before every vector
+        scales, values = data[:, 0::2], data[:, 1::2]
+        if np.any(scales != scales[:, :1]):
+            raise WaveformError(f"{path}: the time columns differ")
+        time = scales[:, 0]
+    elif columns == 1 + SIGNALS:
+        time, values = data[:, 0], data[:, 1:]
+    else:
+        raise WaveformError(f"{path}: {columns} columns do not fit {SIGNALS} signals "
+                            f"({1 + SIGNALS} or {2 * SIGNALS} expected)")
+
+    # drop a time point that prints like the next one, because wrdata keeps 8 digits
+    if np.any(np.diff(time) < 0):
+        where = int(np.argmax(np.diff(time) < 0))
+        raise WaveformError(f"{path}: time goes back after {time[where]:.8e} s")
+    keep = np.append(np.diff(time) > 0, True)
+    return check_waveform(time[keep] * 1e9, values[keep, 0], values[keep, 1:].T, str(path))
+
+
+def _is_header(fields):
+    if len(fields) not in (1 + SIGNALS, 2 * SIGNALS):
+        return False
+    for field in fields:
+        try:
+            float(field)
+        except ValueError:
+            continue
+        return False
+    return True
+
+
+def check_waveform(time_ns, clock, bits, name="waveform"):
+    time_ns = np.asarray(time_ns, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    if time_ns.ndim != 1 or time_ns.size < 2:
+        raise WaveformError(f"{name}: fewer than two time points")
+    if clock.shape != time_ns.shape or bits.shape != (pattern.BITS, time_ns.size):
+        raise WaveformError(f"{name}: signals and time differ in shape")
+    if not (np.all(np.isfinite(time_ns)) and np.all(np.isfinite(clock)) and np.all(np.isfinite(bits))):
+        raise WaveformError(f"{name}: value not finite")
+    steps = np.diff(time_ns)
+    if np.any(steps <= 0):
+        where = int(np.argmax(steps <= 0))
+        raise WaveformError(f"{name}: time does not increase after {time_ns[where]:.6f} ns")
+    return Waveform(time_ns, clock, bits)
+
+
+def crossings(time, values, threshold, rising):
+    """Times where values pass threshold in one direction, interpolated linearly."""
+    after = values >= threshold if rising else values <= threshold
+    index = np.nonzero(~after[:-1] & after[1:])[0]
+    share = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def _first_between(times, start, stop):
+    position = np.searchsorted(times, start, side="left")
+    if position < len(times) and times[position] <= stop:
+        return float(times[position])
+    return None
+
+
+def read_sequence(path):
+    name = Path(path).read_text().strip()
+    if name not in pattern.SEQUENCES:
+        raise SequenceError(f"{path}: unknown sequence {name!r}, "
+                            f"expected one of {', '.join(sorted(pattern.SEQUENCES))}")
+    return pattern.SEQUENCES[name]()
+
+
+def measure(waveform, accesses, vdd, period_ns=pattern.PERIOD_NS):
+    """Sample and time every read of accesses in waveform."""
+    threshold = vdd / 2
+    time = waveform.time_ns
+    clock_edges = crossings(time, waveform.clock, threshold, rising=True)
+    toward = [(crossings(time, values, threshold, rising=False),
+               crossings(time, values, threshold, rising=True)) for values in waveform.bits]
+
+    reads = []
+    for number, (edge, expected) in enumerate(pattern.reads(accesses)):
+        # clock at the macro pin, after the bench's input buffer
+        start = edge - CLOCK_LOOKBACK_NS
+        clock = _first_between(clock_edges, start, start + period_ns)
+        if clock is None:
+            if time[-1] < start + period_ns:
+                raise TruncatedError(f"waveform ends at {time[-1]:.3f} ns, before read {number} at {edge:g} ns")
+            raise ClockError(f"no rising clock within {period_ns:g} ns after {start:g} ns for read {number}")
+        sample = clock + SAMPLE_FRACTION * period_ns
+        if sample > time[-1]:
+            raise TruncatedError(f"waveform ends at {time[-1]:.3f} ns, before the sample of read {number} "
+                                 f"at {sample:.3f} ns")
+
+        word, access, untimed = 0, [], []
+        for bit, values in enumerate(waveform.bits):
+            level = int(np.interp(sample, time, values) > threshold)
+            word |= level << bit
+            if level != (expected >> bit) & 1:
+                access.append(None)
+                continue
+            # A crossing after the sample cannot have made the sampled value, so the
+            # search stops there and a late glitch is not taken for an access.
+            crossing = _first_between(toward[bit][level], clock, sample)
+            access.append(None if crossing is None else crossing - clock)
+            # the first read follows power-up, so a bit may already hold its value
+            if crossing is None and number > 0:
+                untimed.append(bit)
+        reads.append(Read(number, edge, expected, clock, word, tuple(access), tuple(untimed)))
+    return Readback(tuple(reads))
+
+
+def measure_run(folder, vdd):
+    """Measure the readback.txt of a run folder against the sequence named in its sequence.txt."""
+    folder = Path(folder)
+    accesses = read_sequence(folder / "sequence.txt")
+    return measure(read_waveform(folder / "readback.txt"), accesses, vdd)
