@@ -35,8 +35,8 @@ Xbuffer_trim1 TRIM1 trim1_in vdd 0 sg13g2_buf_1
 vtrim2 trim2_in 0 {trim2*vdd}
 Xbuffer_trim2 TRIM2 trim2_in vdd 0 sg13g2_buf_1
 
-Xmacro CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 
-+ TRIM0 TRIM1 TRIM2 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15  vdd 0 queltra
+Xmacro CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ TRIM0 TRIM1 TRIM2 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 vdd_macro 0 queltra
 
 * each output loads a kit flip-flop's D input and 10 fF
 Xload_flop0 load_q0 0 Q0 vdd vdd 0 sg13g2_dfrbpq_1

@@ -72,6 +72,7 @@ def deck(header, netlist, stimulus, pdk_root, sequence):
 .param trim0=1 trim1=1 trim2=1
 .csparam stop={{stop_ns*1e-9}}
 .option method=gear reltol=1e-4
+.option acct
 
 .save {clock_and_q}
 .save {probes}

@@ -1,0 +1,120 @@
+Design notes
+============
+
+Each design failure met during the first cut of the macro is kept here with its cause and fix.
+Figures name the run that made them. "Cell sweep" runs are scratch ngspice decks of one cell with
+ideal sources at each corner, run outside CI; their decks are not kept.
+
+Read bump on QB too large
+-------------------------
+The first cell had N3 at 1 um by 1 um against N1 and N5 at 0.6 um. The cell sweep gave a read bump
+on QB of 0.24 V at tt and 0.29 V at ff_hot, above VM2 at the hot corners (about 0.2 V).
+
+Cause: N3 sees the full supply on its gate in a read, so it conducts 50 to 70 uA, and the stack
+of N1 and N5 at 0.6 um is too soft for that.
+
+Fix: N1 and N5 went to 2 um, and N3 to 0.6 um by 1.5 um, which keeps the write-0 lift. The bump
+fell to 30 to 38 mV over the five corners (cell sweep, candidate E4).
+
+Read of '0' flips the cell at ff_hot
+------------------------------------
+With N4 at 0.5 um by 0.13 um against N2 at 1 um by 2 um, a read of '0' at ff_hot raised Q to 0.77 V
+and the cell flipped (cell sweep).
+
+Cause: the long N2 is a weak pull-down, and the minimum-length N4 fights it.
+
+Fix: N2 became 2 um by 0.7 um (wide for the pull-down, still long enough for a low VM2) with P2 at
+0.15 um by 0.7 um, and N4 became 0.4 um by 0.5 um. The Q bump is 57 to 129 mV over the corners.
+
+'0' read current below the three-stack
+--------------------------------------
+With N4 at 0.3 um by 0.5 um the '0' read current was 42.1 uA at ss_cold against 43.7 uA through the
+three-stack (cell sweep, candidate E), which breaks the rule that the '0' path is at least as strong
+as the path the replica copies.
+
+Fix: N4 at 0.4 um. The '0' read current is now 1.24 to 1.50 times the three-stack at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Three-stack (uA)
+     - '0' path (uA)
+   * - tt
+     - 53.3
+     - 74.4
+   * - ss_cold
+     - 43.7
+     - 55.3
+   * - ff_hot
+     - 51.5
+     - 77.3
+   * - sf_cold
+     - 47.7
+     - 62.1
+   * - fs_hot
+     - 31.8
+     - 45.7
+
+Replica wordline late by a decoder stage
+----------------------------------------
+The replica row driver was first selected by RDEN on one of its address inputs, so its wordline
+waited for the NAND4 and the select inverter after RDEN rose. It reached 50 % 170 to 260 ps after a
+data wordline (column and timer run, scratch deck, all five corners).
+
+Fix: the replica row driver is always selected and takes RDEN on its wordline enable, so its
+wordline rises through the same two stages as a data wordline. The lag fell to 14 to 25 ps.
+
+Split at sense enable much larger than planned
+----------------------------------------------
+The plan budgeted 5 uA of cell current on a 30 fF bitline. The cell gives 30 to 55 uA on about
+20 fF, so a data bitline falls 100 mV within about 0.16 ns of its wordline, while the replica path
+(replica bitline to half supply, detector, three trim stages and the SAE driver) takes 0.54 to
+1.05 ns at code 0. At SAE the falling bitline is within 0.08 to 0.52 V of ground (column and timer
+run, code 0). The split rows are met with a wide margin, and the sense amplifier sees an almost full
+swing, but the trim steps (about 50 ps at tt) add delay rather than needed split. The access time
+is set by the timer's gate delays, not by the bitline.
+
+This is recorded rather than fixed in the first cut. A weaker read path would bring the replica
+back into control of the split, but N3 also sets the write-0 time, so the choice waits for the
+trim search and the model.
+
+Sense amplifier offset of a StrongARM latch
+-------------------------------------------
+A StrongARM latch with NMOS inputs gave an offset sigma of 24 to 35 mV whatever its sizes.
+
+Cause: with both inputs near VDD the input pair runs at a high overdrive, so its gain before
+regeneration is below one, and the cross-coupled pair's mismatch dominates.
+
+Fix: a double-tail latch, whose second stage's offset is divided by the first stage's gain, with a
+weak tail on SAE. Sigma is now 9.6 to 12.9 mV at four corners but 23.0 mV at ff_hot (offset bench,
+30 samples each, first attempt). The row stays on the pending list.
+
+Output latch offset from its pull-ups
+-------------------------------------
+PMOS pull-ups in the output latch gated from the amplifier outputs gave a -4.9 mV offset with no
+mismatch at all, depending on the data the latch held. They were removed, and the latch is set and
+cleared by NMOS stacks only while LATCH is high.
+
+Wordline enable through the access flip-flop
+--------------------------------------------
+The first control raised WLEN through the access flip-flop, 0.42 ns after CLK at tt, over the
+0.35 ns budget for CLK to registered controls. WLEN and RDEN now come two gates from CLK, gated by
+the latched enable and an armed latch: 0.15 ns at tt and 0.24 ns at ss_cold (ctrl bench).
+
+Whole-macro simulation rate
+---------------------------
+The first four-access run of the macro at tt (4,381 PSP transistors with the bench) took 13 min
+40 s, about 2 min a clock cycle, with ``method=gear reltol=1e-4`` and the default sparse solver.
+A 35 ns cut of the same deck needed 2,436 iterations with reltol at 1e-3, at about 66 ms an
+iteration, three times the device evaluation alone.
+
+Fix: ``reltol=1e-3`` and the KLU solver, for all simulations. The 35 ns cut fell from 160 s to 63 s
+with the same iterations, and the four-access run to 2 min 18 s. Against the reltol=1e-4 run the
+worst read access moved from 1.829 ns to 1.764 ns (3.6 %). KLU is known to break .noise in this
+ngspice, so a bench that needs .noise must be checked when it is added.
+
+Empty sequence file from the macro decks
+----------------------------------------
+``shell echo march > sequence.txt`` in a .control block left the file empty, because ngspice takes
+the redirection for itself. The decks now use ngspice's own ``echo``.
