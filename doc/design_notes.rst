@@ -118,3 +118,31 @@ Empty sequence file from the macro decks
 ----------------------------------------
 ``shell echo march > sequence.txt`` in a .control block left the file empty, because ngspice takes
 the redirection for itself. The decks now use ngspice's own ``echo``.
+
+Timestep too small with gear at reltol 1e-3
+-------------------------------------------
+One write1 sample at ff_hot (seed 20) stopped with "Timestep too small" at 28.2 ns in the CLK input
+buffer with ``method=gear reltol=1e-3``, with and without KLU. The same sample ran with gear at
+reltol 1e-4 and with the default trapezoidal method at reltol 1e-3. The options are now
+``reltol=1e-3 klu`` for every simulation, and all 20 ff_hot samples of write1 run
+(``signoff sim signoff/queltra.toml write1 --corner ff_hot --samples 20``).
+
+Energy of zero passed its row
+-----------------------------
+The first energy run printed 0 pJ, which met the 3 pJ row. The macro was still on the bench's shared
+supply node, because an edit meant to give it its own source missed the instance line, so the
+macro's source carried no current. The macro now has its own source, and the energy deck prints
+energy_pj only when that source has delivered charge, so a supply that carries nothing leaves the
+figure unmeasured.
+
+Energy per access over the row
+------------------------------
+The energy bench gave 4.02 pJ an access at tt against the 3 pJ row. The 12 load cells on the
+replica wordline had their bitlines at VDD, so each cell holding a '1' conducted through N3, N1 and
+N5 for the whole replica pulse. Their bitlines now sit at VSS, but the figure moved to 4.10 pJ, so
+that path was not the cause. A run of the energy deck with one supply source for each block (scratch
+copy, tt) gave, for each access: control 2.19 pJ, columns 1.11 pJ, decoder 0.35 pJ, replica
+0.22 pJ, timer 0.14 pJ and array 0.09 pJ. The control alone, in its own bench with a separate
+supply, draws 1.1 pJ in an idle clock cycle and 2.3 pJ in an access, against 0.5 pJ in the plan.
+Its 22 input latches are opened every cycle and follow the inputs, and its delay chains switch in
+every access. The row stays on the pending list.

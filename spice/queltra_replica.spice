@@ -25,19 +25,20 @@ Xoff9 RBL RBLB VSS VSS VDD VDD VSS queltra_bitcell
 Xoff10 RBL RBLB VSS VSS VDD VDD VSS queltra_bitcell
 Xoff11 RBL RBLB VSS VSS VDD VDD VSS queltra_bitcell
 
-* 12 cells on the replica wordline with their bitlines at VDD, so its edge sees a data row's gate load
-Xload0 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
-Xload1 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
-Xload2 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
-Xload3 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
-Xload4 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
-Xload5 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
-Xload6 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
-Xload7 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
-Xload8 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
-Xload9 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
-Xload10 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
-Xload11 VDD VDD RWLREP VSS VDD VDD VSS queltra_bitcell
+* 12 cells on the replica wordline, so its edge sees a data row's gate load; their bitlines sit at VSS,
+* so no cell can hold a path from VDD through N3, N1 and N5 while the replica wordline is up
+Xload0 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
+Xload1 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
+Xload2 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
+Xload3 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
+Xload4 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
+Xload5 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
+Xload6 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
+Xload7 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
+Xload8 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
+Xload9 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
+Xload10 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
+Xload11 VSS VSS RWLREP VSS VDD VDD VSS queltra_bitcell
 
 Xprecharge RBL RBLB PREB VSS VSS VDD VSS queltra_precharge
 
