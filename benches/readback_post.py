@@ -21,19 +21,10 @@ def main():
     except (OSError, ValueError) as error:
         sys.exit(f"readback: {error}")
 
-    print(f"errors = {result.errors}")
-    print(f"reads_measured = {result.reads_measured}")
-    print(f"reads_expected = {result.reads_expected}")
-    if result.read_access_ns is not None:
-        print(f"read_access_ns = {result.read_access_ns:.4f}")
-
-    missing = result.first_unmeasured
-    if missing is not None:
-        bits = " ".join(f"q{bit}" for bit in missing.untimed)
-        sys.exit(f"readback: read {missing.number} (clock edge {missing.edge_ns:g} ns, "
-                 f"expected {missing.expected:#06x}) not measured, no crossing on {bits}")
-    if result.read_access_ns is None:
-        sys.exit("readback: no bit was timed")
+    lines, failure = result.figures()
+    print("\n".join(lines))
+    if failure:
+        sys.exit(f"readback: {failure}")
 
 
 if __name__ == "__main__":

@@ -71,7 +71,6 @@ def deck(header, netlist, stimulus, pdk_root, sequence):
 
 .param trim0=1 trim1=1 trim2=1
 .csparam stop={{stop_ns*1e-9}}
-.option method=gear reltol=1e-4
 .option acct
 
 .save {clock_and_q}
@@ -81,6 +80,7 @@ def deck(header, netlist, stimulus, pdk_root, sequence):
 set wr_singlescale
 set wr_vecnames
 tran 0.1n $&stop
+rusage all
 wrdata readback.txt {clock_and_q}
 wrdata {PROBES} {probes}
 .endc
@@ -131,19 +131,10 @@ def main():
 
     # each figure stands alone, so one failed measurement leaves the others printed
     try:
-        readback = measure_run(run, vdd)
-        print(f"errors = {readback.errors}")
-        print(f"reads_measured = {readback.reads_measured}")
-        print(f"reads_expected = {readback.reads_expected}")
-        missing = readback.first_unmeasured
-        if missing is not None:
-            bits = " ".join(f"q{bit}" for bit in missing.untimed)
-            failures.append(f"read {missing.number} (clock edge {missing.edge_ns:g} ns, expected "
-                            f"{missing.expected:#06x}) not measured, no crossing on {bits}")
-        elif readback.read_access_ns is None:
-            failures.append("no read was timed")
-        else:
-            print(f"read_access_ns = {readback.read_access_ns:.4f}")
+        lines, failure = measure_run(run, vdd).figures()
+        print("\n".join(lines))
+        if failure:
+            failures.append(failure)
     except (OSError, ValueError) as error:
         failures.append(f"read back: {error}")
 

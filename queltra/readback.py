@@ -89,6 +89,22 @@ class Readback:
     def first_unmeasured(self):
         return next((read for read in self.reads if not read.measured), None)
 
+    def figures(self):
+        """The figure lines a bench prints, and the reason the run fails, or None."""
+        lines = [f"errors = {self.errors}", f"reads_measured = {self.reads_measured}",
+                 f"reads_expected = {self.reads_expected}"]
+        if self.read_access_ns is not None:
+            lines.append(f"read_access_ns = {self.read_access_ns:.4f}")
+
+        missing = self.first_unmeasured
+        if missing is not None:
+            bits = " ".join(f"q{bit}" for bit in missing.untimed)
+            return lines, (f"read {missing.number} (clock edge {missing.edge_ns:g} ns, expected "
+                           f"{missing.expected:#06x}) not measured, no crossing on {bits}")
+        if self.read_access_ns is None:
+            return lines, "no bit was timed"
+        return lines, None
+
 
 def read_waveform(path):
     """Read the clock and Q waveforms written by wrdata, in either column form."""
