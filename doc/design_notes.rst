@@ -146,3 +146,11 @@ copy, tt) gave, for each access: control 2.19 pJ, columns 1.11 pJ, decoder 0.35 
 supply, draws 1.1 pJ in an idle clock cycle and 2.3 pJ in an access, against 0.5 pJ in the plan.
 Its 22 input latches are opened every cycle and follow the inputs, and its delay chains switch in
 every access. The row stays on the pending list.
+
+Trimmed deck slower than the march
+----------------------------------
+The first trimmed command wrote ``.option method=gear reltol=1e-4`` into its own deck, after the
+header that carries the project's options, so it ran with the tighter tolerance and without KLU.
+Four accesses took 7 min 42 s at tt against 2 min 18 s for the march deck, and the full
+backgrounds sequence did not finish inside 40 minutes. The line was removed, so the command runs
+with the same options as every other bench.
