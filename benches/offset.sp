@@ -1,6 +1,6 @@
 * queltra_sense input offset by bisection
 .include ../build/netlist/queltra_sense.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 
 vsup vdd 0 {vdd}
 
@@ -26,8 +26,8 @@ xflop flopq 0 q vdd vdd 0 sg13g2_dfrbpq_1
 xcq q 0 cparasitic c=10f
 
 .control
-let low = -0.06
-let high = 0.06
+let low = -0.15
+let high = 0.15
 let reads = 14
 let index = 0
 let endsgood = 0

@@ -88,7 +88,9 @@ regeneration is below one, and the cross-coupled pair's mismatch dominates.
 
 Fix: a double-tail latch, whose second stage's offset is divided by the first stage's gain, with a
 weak tail on SAE. Sigma is now 9.6 to 12.9 mV at four corners but 23.0 mV at ff_hot (offset bench,
-30 samples each, first attempt). The row stays on the pending list.
+30 samples each, first attempt). The bisection first started from +-60 mV, which is only 2.6 sigma
+at ff_hot, so it now starts from +-150 mV. The ff_hot figure is then 22.8 mV with one sample at
+-59.3 mV. The row stays on the pending list.
 
 Output latch offset from its pull-ups
 -------------------------------------
