@@ -41,13 +41,15 @@ on the pending list (``signoff/pending``).
      - Precharge inside the FB-low window lifts QB of a cell just written to '1'.
      - breaks function
      - A write ends in this order: WL falls, FB rises, the write driver lets go, precharge returns.
-     - Now: ctrl bench prints the gaps. trimmed at ff_hot and fs_hot.
+     - Now: write1 rows wordline_before_feedback and feedback_before_precharge at every corner,
+       20 samples, with the real control. trimmed at ff_hot and fs_hot.
    * - R5
      - A write pulse sized at ss_cold is too short where write-0 is slowest.
      - breaks write-0 yield
      - The WL pulse is at least 2.5 ns at every corner and at least the write-0 mean plus
        3 sigma plus 0.5 ns.
-     - Now: trimmed prints write_pulse_ns at every corner.
+     - Now: write1 row write_pulse (at least 2.5 ns, 20 samples) at every corner. trimmed prints
+       write_pulse_ns at every corner.
    * - R6
      - Write-0 was budgeted as a static level only, and a slow lift misses 2 ns.
      - breaks write0_time
@@ -89,8 +91,9 @@ on the pending list (``signoff/pending``).
    * - S1
      - Write-1 relies on the weak P2 alone to raise Q, and the pulse rule covers write-0 only.
      - breaks write-1 yield
-     - P2 is kept as short as the VM2 budget allows, and write-1 is measured beside write-0.
-     - Write-1 mismatch bench (pending).
+     - The write1 bench writes a '1' with the real control, pulse and end order, and the
+       wordline must stay up at least 0.5 ns after Q passes half supply at mean minus 3 sigma.
+     - Now: write1 rows write1_margin and write1_held at every corner, 20 samples.
    * - S2
      - Read access at code 7 is required at the slowest corner but never measured.
      - thins read_access
