@@ -156,3 +156,11 @@ header that carries the project's options, so it ran with the tighter tolerance 
 Four accesses took 7 min 42 s at tt against 2 min 18 s for the march deck, and the full
 backgrounds sequence did not finish inside 40 minutes. The line was removed, so the command runs
 with the same options as every other bench.
+
+Project rows with samples ran at tt only
+----------------------------------------
+The write1 rows were first written with ``samples = 20`` and no corner list. A row with samples
+runs its mismatch at the typical corner unless it names its corners, so the whole run on commit
+b19b830 judged them at tt alone. The rows now list all five corners, and the other four were run
+once with ``signoff sim signoff/queltra.toml write1 --corner ss_cold,ff_hot,sf_cold,fs_hot
+--samples 20``, where every row is met (worst margin 1.09 ns at ff_hot).
