@@ -94,7 +94,7 @@ XcRWL RWL 0 cparasitic C=16.00f
 XcFB FB 0 cparasitic C=16.00f
 
 .tran 0.1n 40n
-.save v(WL) v(FB) v(PREB) v(BLB) v(xcell.q) v(xcell.qb)
+.save v(WL) v(FB) v(PREB) v(BLB) v(xcell.q) v(xcell.qb) v(xprecharge.en) v(xprecharge.enb)
 
 * an unfinished write leaves t_write1 and the figures on it unmeasured
 .meas tran t_write1 trig v(WL) val={vdd/2} rise=1 targ v(xcell.q) val={vdd/2} rise=1
@@ -112,6 +112,12 @@ XcFB FB 0 cparasitic C=16.00f
 .meas tran wl_to_fb_ns param='t_wl_fb*1e9'
 .meas tran t_fb_preb trig v(FB) val={vdd/2} rise=1 targ v(PREB) val={vdd/2} fall=1 td=21n
 .meas tran fb_to_precharge_ns param='t_fb_preb*1e9'
+
+* the write driver lets go between fb rising and precharge returning
+.meas tran t_fb_pullup trig v(FB) val={vdd/2} rise=1 targ v(xprecharge.enb) val={vdd/2} rise=1 td=21n
+.meas tran t_fb_pulldown trig v(FB) val={vdd/2} rise=1 targ v(xprecharge.en) val={vdd/2} fall=1 td=21n
+.meas tran fb_to_driver_ns param='min(t_fb_pullup, t_fb_pulldown)*1e9'
+.meas tran driver_to_precharge_ns param='(t_fb_preb-max(t_fb_pullup, t_fb_pulldown))*1e9'
 
 * the cell must still hold its 1 after precharge
 .meas tran q_end find v(xcell.q) at=38n

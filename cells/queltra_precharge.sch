@@ -34,7 +34,7 @@ C {lab_pin.sym} 420 -430 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 420 -370 0 0 {name=l14 lab=ENB}
 C {lab_pin.sym} 380 -400 0 0 {name=l15 lab=WREN}
 C {lab_pin.sym} 420 -400 0 0 {name=l16 lab=VDD}
-T {two small stages, so the driver lets go after fb is back up} 460 -410 0 0 0.2 0.2 {}
+T {two small stages buffer the write enable for the driver} 460 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=l17 lab=ENB}
 C {lab_pin.sym} 420 -270 0 0 {name=l18 lab=VSS}

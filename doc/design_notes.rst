@@ -164,3 +164,16 @@ runs its mismatch at the typical corner unless it names its corners, so the whol
 b19b830 judged them at tt alone. The rows now list all five corners, and the other four were run
 once with ``signoff sim signoff/queltra.toml write1 --corner ss_cold,ff_hot,sf_cold,fs_hot
 --samples 20``, where every row is met (worst margin 1.09 ns at ff_hot).
+
+Write driver lets go before FB rises
+------------------------------------
+The plan ends a write with the wordline falling, then FB rising, then the write driver letting go,
+then precharge. The write driver's enable is WREN through two small inverters in the precharge cell,
+and FB is WREN through the row driver's NAND2, so the two race. The write1 bench now prints both
+gaps. The driver lets go 58 to 106 ps before FB rises and 0.30 to 0.39 ns before precharge returns
+(``signoff sim signoff/queltra.toml write1 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0``).
+The cell is not at risk, because its wordline is down at least 0.28 ns before either event, but the
+order is not the plan's. Skewing the two inverters (weak, long devices on the releasing edges)
+moved the release after FB, but the gap from FB to precharge is only 0.29 to 0.37 ns, and at
+0.4 um the release landed 4 ps after precharge at fs_hot. The fix needs a longer gap from WREN to
+PREB in the control as well, and stays on the pending list.

@@ -40,7 +40,9 @@ on the pending list (``signoff/pending``).
    * - R4
      - Precharge inside the FB-low window lifts QB of a cell just written to '1'.
      - breaks function
-     - A write ends in this order: WL falls, FB rises, the write driver lets go, precharge returns.
+     - A write ends with WL falling at least 0.28 ns before FB rises and before the write driver
+       lets go, and precharge returns last. The driver lets go up to 0.11 ns before FB, against the
+       plan's order, which is on the pending list.
      - Now: write1 rows wordline_before_feedback and feedback_before_precharge at every corner,
        20 samples, with the real control. trimmed at ff_hot and fs_hot.
    * - R5

@@ -136,8 +136,9 @@ wordlines fall and precharge returns.
 
 A write first drives FB of the addressed row low, which cuts the feedback of its cells, and drives
 every BLB from its write driver (high for a '0', low for a '1'). The wordline rises at least 0.2 ns
-later and stays up for a pulse timed by a kit delay chain. The write ends in a fixed order: the
-wordline falls, FB rises, the write driver lets go, and precharge returns.
+later and stays up for a pulse timed by a kit delay chain. The write ends with the wordline
+falling first. The write driver then lets go and FB rises, and precharge returns last. The plan puts
+FB ahead of the driver, but the driver lets go up to 0.11 ns earlier, which is on the pending list.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
 applies.
