@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from queltra import pattern
+from queltra.wrdata import increasing, read_table
 
 SIGNALS = 1 + pattern.BITS
 CLOCK_LOOKBACK_NS = 1.0
@@ -108,25 +109,9 @@ class Readback:
 
 def read_waveform(path):
     """Read the clock and Q waveforms written by wrdata, in either column form."""
-    path = Path(path)
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            if not rows and _is_header(fields):
-                continue
-            raise WaveformError(f"{path}:{number}: not a number in {line!r}")
-        if rows and len(values) != len(rows[0]):
-            raise WaveformError(f"{path}:{number}: {len(values)} columns, earlier lines have {len(rows[0])}")
-        rows.append(values)
-
-    if not rows:
-        raise WaveformError(f"{path}: no data")
-    data = np.array(rows)
+    header, data = read_table(path, WaveformError)
+    if header is not None and not _is_header(header):
+        raise WaveformError(f"{path}:1: not a number in {' '.join(header)!r}")
     columns = data.shape[1]
     if columns == 2 * SIGNALS:
         # wrdata repeats the scale before every vector
@@ -140,11 +125,7 @@ def read_waveform(path):
         raise WaveformError(f"{path}: {columns} columns do not fit {SIGNALS} signals "
                             f"({1 + SIGNALS} or {2 * SIGNALS} expected)")
 
-    # drop a time point that prints like the next one, because wrdata keeps 8 digits
-    if np.any(np.diff(time) < 0):
-        where = int(np.argmax(np.diff(time) < 0))
-        raise WaveformError(f"{path}: time goes back after {time[where]:.8e} s")
-    keep = np.append(np.diff(time) > 0, True)
+    keep = increasing(time, path, WaveformError)
     return check_waveform(time[keep] * 1e9, values[keep, 0], values[keep, 1:].T, str(path))
 
 

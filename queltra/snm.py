@@ -1,7 +1,8 @@
 from collections import namedtuple
-from pathlib import Path
 
 import numpy as np
+
+from queltra.wrdata import read_table
 
 MIN_POINTS = 50
 RISE_TOLERANCE = 1e-3
@@ -19,26 +20,9 @@ class MonostableError(ValueError):
 
 def read_curve(path):
     """Read a transfer curve written by wrdata (scale, forced node, other node)."""
-    path = Path(path)
-    lines = path.read_text().splitlines()
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            if number == 1 and not rows:
-                continue
-            raise CurveError(f"{path}:{number}: not a number in {line!r}")
-        if len(values) != 3:
-            raise CurveError(f"{path}:{number}: expected 3 columns, got {len(values)}")
-        rows.append(values)
-
-    if not rows:
-        raise CurveError(f"{path}: no data")
-    data = np.array(rows)
+    _, data = read_table(path, CurveError)
+    if data.shape[1] != 3:
+        raise CurveError(f"{path}: expected 3 columns, got {data.shape[1]}")
     return check_curve(data[:, 1], data[:, 2], str(path))
 
 

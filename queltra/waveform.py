@@ -1,9 +1,9 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from queltra import pattern
+from queltra.wrdata import increasing, read_table
 from queltra.readback import ReadbackError, TruncatedError, WaveformError, crossings
 
 INSTANCE = "xmacro"
@@ -58,35 +58,14 @@ def probe_names(instance=INSTANCE):
 
 def read_probes(path, instance=INSTANCE):
     """Read the probe file written by wrdata with wr_singlescale and wr_vecnames."""
-    path = Path(path)
     expected = ["time"] + probe_names(instance)
-    lines = [line.split() for line in path.read_text().splitlines()]
-    lines = [fields for fields in lines if fields]
-    if not lines:
-        raise WaveformError(f"{path}: no data")
-    names = [name.lower() for name in lines[0]]
-    if names != expected:
-        raise WaveformError(f"{path}: columns {' '.join(lines[0][:4])} ... do not name time and the "
+    header, data = read_table(path, WaveformError)
+    if header is None or [name.lower() for name in header] != expected:
+        raise WaveformError(f"{path}: columns {' '.join((header or [])[:4])} ... do not name time and the "
                             f"{len(expected) - 1} probes in order")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(expected):
-            raise WaveformError(f"{path}:{number}: {len(fields)} columns, {len(expected)} expected")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a number in {' '.join(fields)!r}")
-    if not rows:
-        raise WaveformError(f"{path}: no data")
-    data = np.array(rows)
-
-    # wrdata keeps 8 digits, so neighbouring time points can print alike
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        where = int(np.argmax(np.diff(time) < 0))
-        raise WaveformError(f"{path}: time goes back after {time[where]:.8e} s")
-    data = data[np.append(np.diff(time) > 0, True)]
+    if data.shape[1] != len(expected):
+        raise WaveformError(f"{path}: {data.shape[1]} columns, {len(expected)} expected")
+    data = data[increasing(data[:, 0], path, WaveformError)]
 
     columns = pattern.BITS
     bitlines = data[:, 2:2 + columns].T
