@@ -10,7 +10,7 @@ Read bump on QB too large
 The first cell had N3 at 1 um by 1 um against N1 and N5 at 0.6 um. The cell sweep gave a read bump
 on QB of 0.24 V at tt and 0.29 V at ff_hot, above VM2 at the hot corners (about 0.2 V).
 
-Cause: N3 sees the full supply on its gate in a read, so it conducts 50 to 70 uA, and the stack
+Cause: N3 sees the full supply on its gate in a read, so it conducts 50 to 70 uA (cell sweep), and the stack
 of N1 and N5 at 0.6 um is too soft for that.
 
 Fix: N1 and N5 went to 2 um, and N3 to 0.6 um by 1.5 um, which keeps the write-0 lift. The bump
@@ -24,7 +24,8 @@ and the cell flipped (cell sweep).
 Cause: the long N2 is a weak pull-down, and the minimum-length N4 fights it.
 
 Fix: N2 became 2 um by 0.7 um (wide for the pull-down, still long enough for a low VM2) with P2 at
-0.15 um by 0.7 um, and N4 became 0.4 um by 0.5 um. The Q bump is 57 to 129 mV over the corners.
+0.15 um by 0.7 um, and N4 became 0.4 um by 0.5 um. The Q bump is 57 to 129 mV over the
+corners (cell sweep, candidate E4).
 
 '0' read current below the three-stack
 --------------------------------------
@@ -67,8 +68,8 @@ wordline rises through the same two stages as a data wordline. The lag fell to 1
 
 Split at sense enable much larger than planned
 ----------------------------------------------
-The plan budgeted 5 uA of cell current on a 30 fF bitline. The cell gives 30 to 55 uA on about
-20 fF, so a data bitline falls 100 mV within about 0.16 ns of its wordline, while the replica path
+The plan budgeted 5 uA of cell current on a 30 fF bitline. The cell gives 32 to 53 uA (cell sweep) on
+about 20 fF, so a data bitline falls 100 mV within about 0.16 ns of its wordline, while the replica path
 (replica bitline to half supply, detector, three trim stages and the SAE driver) takes 0.54 to
 1.05 ns at code 0. At SAE the falling bitline is within 0.08 to 0.52 V of ground (column and timer
 run, code 0). The split rows are met with a wide margin, and the sense amplifier sees an almost full
@@ -81,7 +82,8 @@ trim search and the model.
 
 Sense amplifier offset of a StrongARM latch
 -------------------------------------------
-A StrongARM latch with NMOS inputs gave an offset sigma of 24 to 35 mV whatever its sizes.
+A StrongARM latch with NMOS inputs gave an offset sigma of 24 to 35 mV whatever its sizes (offset
+bench at tt, several sizings).
 
 Cause: with both inputs near VDD the input pair runs at a high overdrive, so its gain before
 regeneration is below one, and the cross-coupled pair's mismatch dominates.
@@ -95,7 +97,7 @@ at ff_hot, so it now starts from +-150 mV. The ff_hot figure is then 22.8 mV wit
 Output latch offset from its pull-ups
 -------------------------------------
 PMOS pull-ups in the output latch gated from the amplifier outputs gave a -4.9 mV offset with no
-mismatch at all, depending on the data the latch held. They were removed, and the latch is set and
+mismatch at all (offset bench at tt, no mismatch), depending on the data the latch held. They were removed, and the latch is set and
 cleared by NMOS stacks only while LATCH is high.
 
 Wordline enable through the access flip-flop
@@ -131,7 +133,7 @@ reltol 1e-4 and with the default trapezoidal method at reltol 1e-3. The options 
 
 Energy of zero passed its row
 -----------------------------
-The first energy run printed 0 pJ, which met the 3 pJ row. The macro was still on the bench's shared
+The first energy run (energy bench at tt) printed 0 pJ, which met the 3 pJ row. The macro was still on the bench's shared
 supply node, because an edit meant to give it its own source missed the instance line, so the
 macro's source carried no current. The macro now has its own source, and the energy deck prints
 energy_pj only when that source has delivered charge, so a supply that carries nothing leaves the
@@ -139,7 +141,7 @@ figure unmeasured.
 
 Energy per access over the row
 ------------------------------
-The energy bench gave 4.02 pJ an access at tt against the 3 pJ row. The 12 load cells on the
+The energy bench gave 4.02 pJ an access at tt (``signoff sim signoff/queltra.toml energy --corner tt``) against the 3 pJ row. The 12 load cells on the
 replica wordline had their bitlines at VDD, so each cell holding a '1' conducted through N3, N1 and
 N5 for the whole replica pulse. Their bitlines now sit at VSS, but the figure moved to 4.10 pJ, so
 that path was not the cause. A run of the energy deck with one supply source for each block (scratch

@@ -56,12 +56,12 @@ on the pending list (``signoff/pending``).
      - Write-0 was budgeted as a static level only, and a slow lift misses 2 ns.
      - breaks write0_time
      - N3 is long and 0.6 um wide, which gives a lift margin of about 0.35 V over VM2 at ss_cold
-       and sf_cold.
+       and sf_cold (cell sweep, design notes).
      - Now: write0 at every corner, 50 samples.
    * - R7
      - The read path is slowest hot, not cold.
      - breaks read_access_stretch
-     - The three-stack gives well over 5 uA at fs_hot (about 30 uA).
+     - The three-stack gives well over 5 uA at fs_hot (31.8 uA in the cell sweep, design notes).
      - Now: trimmed at fs_hot and ff_hot.
    * - R8
      - A code found on the tester must hold over supply and temperature.

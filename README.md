@@ -87,9 +87,11 @@ corners they come from `signoff sim signoff/queltra.toml write1 --corner ss_cold
 | wordline_before_feedback | at least 0.1 ns | 0.28 ns | sf_cold |
 | feedback_before_precharge | at least 0.1 ns | 0.28 ns | ff_hot |
 
-The split at sense enable is close to a full swing at every corner. The cell's read current (30 to
-55 uA) is far above the 5 uA that the replica timing was planned for, so a data bitline has fallen
-100 mV within about 0.16 ns of its wordline, long before the replica path fires. The leakage row is
+The split at sense enable is close to a full swing at every corner. The cell's read current (31.8
+to 53.3 uA through the three-stack, in the one-cell sweep of the design notes) is far above the
+5 uA that the replica timing was planned for, so a data bitline has fallen 100 mV within about
+0.16 ns of its wordline (column and timer run at tt, design notes), long before the replica path
+fires. The leakage row is
 out of reach with this cell, because a cell holding '0' has its short N1 off with the full supply
 across it.
 
