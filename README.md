@@ -44,8 +44,8 @@ Its sense enable comes from a replica bitline whose delay is set by a 3-bit trim
 Every figure below is from schematic netlists: the leaf cells from xschem, and the array with
 estimated wire loads, because the array is not drawn yet. No figure is extracted and none comes
 from the model, which is not built yet. Unless another run is named, the figures come from one run
-of `make check` (`signoff run signoff/queltra.toml`) on commit b19b830, which took 2,313 s on
-8 cores. Macro figures are at trim code 7, because the trim search is not built yet.
+of `.ci/run` (`make check`, which ends in `signoff run signoff/queltra.toml`) on a clean clone of
+commit f21f22d, which took 2,539 s on 8 cores. Macro figures are at trim code 7, because the trim search is not built yet.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
@@ -74,9 +74,7 @@ The figures at each corner:
 | Sense-amplifier offset sigma (mV) | 10.1 | 10.0 | 22.8 | 9.8 | 12.9 |
 
 The project adds its own rows on the write sequence, run by the write1 bench with the real control
-and 20 mismatch samples at every corner. At tt they come from the run above. At the other four
-corners they come from `signoff sim signoff/queltra.toml write1 --corner ss_cold,ff_hot,sf_cold,fs_hot
---samples 20` on the commit that added the corners to these rows.
+and 20 mismatch samples at every corner, in the same run.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
@@ -153,8 +151,9 @@ has 4,381 PSP transistors. A four-access macro run at tt (two idle cycles, two w
 (`signoff sim signoff/queltra.toml short --corner tt`, then with `method=gear` as well, on this
 machine with other runs sharing it). The same run with `method=gear reltol=1e-4` and the default
 solver took 13 min 40 s.
-In the CI run above, the march (96 accesses, 98 clock cycles) ran for 28.5 minutes, starting
-8 minutes into the run, and set the wall time of 2,313 s.
+In an earlier whole run (commit b19b830, 2,313 s), the march (96 accesses, 98 clock cycles) ran
+for 28.5 minutes, starting 8 minutes into the run, and set the wall time. The run above took
+2,539 s, with the write1 rows at five corners in place of one.
 
 ## Verification
 
