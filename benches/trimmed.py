@@ -130,11 +130,14 @@ def main():
     failures = []
 
     # each figure stands alone, so one failed measurement leaves the others printed
+    correct = False
     try:
-        lines, failure = measure_run(run, vdd).figures()
+        readback = measure_run(run, vdd)
+        lines, failure = readback.figures()
         print("\n".join(lines))
         if failure:
             failures.append(failure)
+        correct = readback.errors == 0
     except (OSError, ValueError) as error:
         failures.append(f"read back: {error}")
 
@@ -144,7 +147,7 @@ def main():
         failures.append(f"probes: {error}")
         probes = None
 
-    if probes is not None:
+    if probes is not None and correct:
         try:
             split, access, column = smallest_split(measure_splits(probes, accesses, vdd))
             print(f"split_mv = {split:.2f}")
@@ -152,6 +155,7 @@ def main():
         except ValueError as error:
             failures.append(f"split: {error}")
 
+    if probes is not None:
         try:
             pulse = shortest_pulse(measure_pulses(probes, accesses, vdd))
             print(f"write_pulse_ns = {pulse.width_ns:.4f}")

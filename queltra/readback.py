@@ -94,6 +94,9 @@ class Readback:
         """The figure lines a bench prints, and the reason the run fails, or None."""
         lines = [f"errors = {self.errors}", f"reads_measured = {self.reads_measured}",
                  f"reads_expected = {self.reads_expected}"]
+        # the errors figure fails its row, and a wrong bit leaves no access time to judge
+        if self.errors:
+            return lines, None
         if self.read_access_ns is not None:
             lines.append(f"read_access_ns = {self.read_access_ns:.4f}")
 
@@ -173,6 +176,11 @@ def _first_between(times, start, stop):
     return None
 
 
+def _last_between(times, start, stop):
+    inside = times[(times >= start) & (times <= stop)]
+    return float(inside[-1]) if inside.size else None
+
+
 def read_sequence(path):
     name = Path(path).read_text().strip()
     if name not in pattern.SEQUENCES:
@@ -210,9 +218,9 @@ def measure(waveform, accesses, vdd, period_ns=pattern.PERIOD_NS):
             if level != (expected >> bit) & 1:
                 access.append(None)
                 continue
-            # A crossing after the sample cannot have made the sampled value, so the
-            # search stops there and a late glitch is not taken for an access.
-            crossing = _first_between(toward[bit][level], clock, sample)
+            # A bit that bounces or resolves late is timed at its last crossing toward the
+            # sampled level, so a slow final decision is not hidden behind an early glitch.
+            crossing = _last_between(toward[bit][level], clock, sample)
             access.append(None if crossing is None else crossing - clock)
             # the first read follows power-up, so a bit may already hold its value
             if crossing is None and number > 0:

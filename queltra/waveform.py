@@ -122,8 +122,12 @@ def measure_splits(probes, accesses, vdd, period_ns=pattern.PERIOD_NS):
         if sense is None:
             raise CrossingError(f"no rising SAE within the cycle of access {number} "
                                 f"(read of word {access.address}, {start:g} to {stop:g} ns)")
-        values = [abs(np.interp(sense, probes.time_ns, bitline) - np.interp(sense, probes.time_ns, complement))
-                  for bitline, complement in zip(probes.bitlines, probes.complements)]
+        # a '1' discharges BLB through the three-stack and a '0' discharges BL, so the split
+        # is signed by the bit that the read must return
+        values = []
+        for column, (bitline, complement) in enumerate(zip(probes.bitlines, probes.complements)):
+            difference = np.interp(sense, probes.time_ns, bitline) - np.interp(sense, probes.time_ns, complement)
+            values.append(difference if (access.data >> column) & 1 else -difference)
         splits.append(Split(number, start, sense, tuple(1e3 * value for value in values)))
     return tuple(splits)
 

@@ -110,6 +110,25 @@ def test_single_scale_with_names_reads_the_same(tmp_path):
     assert result.read_access_ns == pytest.approx(2.5, abs=TOLERANCE)
 
 
+def test_bouncing_bit_is_timed_at_its_last_crossing():
+    # rises at 0.9 ns, falls back at 1.25 ns and settles at 4.45 ns after the clock
+    result = measured(synthesize(pattern.short()))
+    time, clock, bits = synthesize(pattern.short())
+    edge = result.reads[1].clock_ns
+    bit = 4
+    target = (pattern.reads(pattern.short())[1][1] >> bit) & 1
+    before = (pattern.reads(pattern.short())[0][1] >> bit) & 1
+    assert target != before
+    shape = [(edge, before), (edge + 0.9, target), (edge + 1.25, before), (edge + 4.45, before),
+             (edge + 4.45 + RAMP, target)]
+    window = (time >= edge) & (time <= edge + 8.0)
+    bits[bit, window] = VDD * np.interp(time[window], [t for t, _ in shape], [v for _, v in shape])
+    bounced = measured((time, clock, bits))
+    assert bounced.errors == 0
+    assert bounced.reads[1].access_ns[bit] == pytest.approx(4.45 + RAMP / 2, abs=TOLERANCE)
+    assert bounced.read_access_ns == pytest.approx(4.45 + RAMP / 2, abs=TOLERANCE)
+
+
 # errors and unmeasured reads
 
 def test_wrong_bit_is_one_error():
@@ -119,6 +138,15 @@ def test_wrong_bit_is_one_error():
     assert result.errors == 1
     assert result.reads[1].word == words[1] ^ (1 << 5)
     assert result.reads_measured == 2
+
+
+def test_wrong_bit_prints_no_access_time():
+    words = [expected for _, expected in pattern.reads(pattern.short())]
+    level = lambda read, bit: ((words[read] >> bit) & 1) ^ ((read, bit) == (0, 2))
+    lines, failure = measured(synthesize(pattern.short(), level=level)).figures()
+    assert "errors = 1" in lines
+    assert not any(line.startswith("read_access_ns") for line in lines)
+    assert failure is None
 
 
 def test_swapped_bits_give_errors():

@@ -114,6 +114,22 @@ def test_split_is_taken_at_the_rising_edge():
     assert smallest_split(splits)[0] == pytest.approx(100.0, abs=1.0)
 
 
+def test_swapped_bitlines_give_a_negative_split():
+    time, enable, bitlines, complements, wordlines = synthesize(SHORT)
+    splits = measure_splits(probes((time, enable, complements, bitlines, wordlines)), SHORT, VDD)
+    assert smallest_split(splits)[0] == pytest.approx(-SPLIT, abs=1.0)
+    assert all(value == pytest.approx(-SPLIT, abs=1.0) for split in splits for value in split.splits_mv)
+
+
+def test_one_swapped_column_is_the_smallest():
+    time, enable, bitlines, complements, wordlines = synthesize(SHORT)
+    bitlines[6], complements[6] = complements[6].copy(), bitlines[6].copy()
+    value, _, column = smallest_split(measure_splits(probes((time, enable, bitlines, complements, wordlines)),
+                                                     SHORT, VDD))
+    assert value == pytest.approx(-SPLIT, abs=1.0)
+    assert column == 6
+
+
 def test_pulse_of_another_row_is_ignored():
     start = pattern.cycle_start_ns(0)
     waveform = synthesize(SHORT, stray=(4, start + 2.0, start + 2.5))
