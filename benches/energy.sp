@@ -6,20 +6,15 @@ energy: whole macro at tt, 16 accesses of random data, half writes and half read
 .include macro.inc
 
 .param trim0=1 trim1=1 trim2=1
-.csparam supply={vdd}
-.save v(clk) i(vmacro)
+.csparam stop={stop_ns*1e-9}
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save i(vcontrol) i(vdecoder) i(varray) i(vcolumns) i(vreplica) i(vtimer)
 
 .control
-tran 0.1n 190n
-
-* sixteen whole cycles, from the first access's clock edge to the edge after the last
-meas tran charge integ i(vmacro) from=25n to=185n
-
-* no charge drawn means the supply is not the macro's, so no figure is printed
-if charge < -1e-15
-  let energy = -charge*$&supply/16*1e12
-  echo "energy_pj = $&energy"
-else
-  echo "energy: the macro drew no charge from vmacro"
-end
+set wr_singlescale
+set wr_vecnames
+tran 0.1n $&stop
+echo random > sequence.txt
+wrdata readback.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata supplies.txt i(vcontrol) i(vdecoder) i(varray) i(vcolumns) i(vreplica) i(vtimer)
 .endc

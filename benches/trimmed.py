@@ -104,7 +104,7 @@ def simulate(run):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--sequence", default="backgrounds", choices=sorted(pattern.SEQUENCES),
+    parser.add_argument("--sequence", default="march", choices=sorted(pattern.SEQUENCES),
                         help=argparse.SUPPRESS)
     sequence = parser.parse_args().sequence
 

@@ -71,11 +71,19 @@ XcFB FB 0 cparasitic C=16.00f
 .ic v(xc10.q)={vdd} v(xc10.qb)=0 v(xc11.q)=0 v(xc11.qb)={vdd} v(xc12.q)={vdd} v(xc12.qb)=0
 .ic v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)=0 v(xc15.qb)={vdd}
 
-.tran 20p 23n
 .save v(WL) v(FB) v(BLB) v(xcell.q) v(xcell.qb)
+.csparam half={vdd/2}
 
-* an unfinished write leaves t_write0 and so write0_ns unmeasured
-.meas tran t_write0 trig v(WL) val={vdd/2} rise=1 targ v(xcell.q) val={vdd/2} fall=1
-.meas tran write0_ns param='t_write0*1e9'
-.meas tran fb_to_wl_ns trig v(FB) val={vdd/2} fall=1 targ v(WL) val={vdd/2} rise=1
+* the run ends once q is well past half supply, and an unfinished write runs the whole window
+* and leaves t_write0, and so write0_ns, unmeasured
+.control
+stop when v(xcell.q) < 0.25
+tran 20p 23n
+meas tran t_write0 trig v(WL) val=$&half rise=1 targ v(xcell.q) val=$&half fall=1
+meas tran t_fb_wl trig v(FB) val=$&half fall=1 targ v(WL) val=$&half rise=1
+let value = t_fb_wl*1e9
+echo "fb_to_wl_ns = $&value"
+let value = t_write0*1e9
+echo "write0_ns = $&value"
+.endc
 .end

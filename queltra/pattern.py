@@ -30,23 +30,11 @@ def inverse(address):
 
 
 def march():
-    """Checkerboard written, read and overwritten with its inverse ascending, read and rewritten descending, read."""
+    """Checkerboard written ascending, read and overwritten with its inverse ascending, then read descending."""
     up, down = range(WORDS), range(WORDS - 1, -1, -1)
     accesses = [Access(True, a, checkerboard(a)) for a in up]
     for a in up:
         accesses += [Access(False, a, checkerboard(a)), Access(True, a, inverse(a))]
-    for a in down:
-        accesses += [Access(False, a, inverse(a)), Access(True, a, checkerboard(a))]
-    accesses += [Access(False, a, checkerboard(a)) for a in up]
-    return accesses
-
-
-def backgrounds():
-    """Checkerboard written and read ascending, then its inverse written and read descending."""
-    up, down = range(WORDS), range(WORDS - 1, -1, -1)
-    accesses = [Access(True, a, checkerboard(a)) for a in up]
-    accesses += [Access(False, a, checkerboard(a)) for a in up]
-    accesses += [Access(True, a, inverse(a)) for a in down]
     accesses += [Access(False, a, inverse(a)) for a in down]
     return accesses
 
@@ -71,12 +59,13 @@ def random_accesses(count=16, seed=7):
     return accesses
 
 
-SEQUENCES = {"march": march, "backgrounds": backgrounds, "short": short, "random": random_accesses}
+SEQUENCES = {"march": march, "short": short, "random": random_accesses}
 
 
-def cycle_start_ns(index):
-    """Rising clock edge of access number index, after the idle cycles."""
-    return (IDLE_CYCLES + index) * PERIOD_NS + PERIOD_NS / 2
+def cycle_start_ns(index, period_ns=None):
+    """Rising clock edge of access number index, after the idle cycles (negative in the idle cycles)."""
+    period_ns = PERIOD_NS if period_ns is None else period_ns
+    return (IDLE_CYCLES + index) * period_ns + period_ns / 2
 
 
 def reads(accesses):

@@ -22,11 +22,11 @@ def test_array_netlist_has_every_cell_once():
 
 def test_march_length_and_order():
     accesses = pattern.march()
-    assert len(accesses) == 96
-    assert sum(not access.write for access in accesses) == 48
+    assert len(accesses) == 64
+    assert sum(not access.write for access in accesses) == 32
 
 
-@pytest.mark.parametrize("name", ["march", "backgrounds", "short"])
+@pytest.mark.parametrize("name", ["march", "short"])
 def test_every_output_bit_changes_between_reads(name):
     words = [word for _, word in pattern.reads(pattern.SEQUENCES[name]())]
     for before, after in zip(words, words[1:]):
