@@ -88,7 +88,9 @@ else
   echo "cell: an idle cell lost its value, no leakage figure"
 end
 
+* a failed meas keeps the value it had, so each starts below zero
 dc vforce_trip 0 $&supply 1m
+let trip = -1
 meas dc trip find v(xtrip.qb) when v(xtrip.q)=v(xtrip.qb)
 if trip > 0
   let value = 1e3*trip
@@ -100,8 +102,11 @@ if trip > 0
 end
 
 dc vth_wl 0 $&supply 1m
+let threshold = -1
 meas dc threshold find v(th_wl) when i(vth_blb)=-40n
-let value = 1e3*threshold
-echo "n3_vth_mv = $&value"
+if threshold > 0
+  let value = 1e3*threshold
+  echo "n3_vth_mv = $&value"
+end
 .endc
 .end

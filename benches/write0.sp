@@ -79,11 +79,19 @@ XcFB FB 0 cparasitic C=16.00f
 .control
 stop when v(xcell.q) < 0.25
 tran 20p 23n
+
+* a failed meas keeps the value it had, so each starts below zero and only a real time is printed
+let t_write0 = -1
+let t_fb_wl = -1
 meas tran t_write0 trig v(WL) val=$&half rise=1 targ v(xcell.q) val=$&half fall=1
 meas tran t_fb_wl trig v(FB) val=$&half fall=1 targ v(WL) val=$&half rise=1
-let value = t_fb_wl*1e9
-echo "fb_to_wl_ns = $&value"
-let value = t_write0*1e9
-echo "write0_ns = $&value"
+if t_fb_wl > 0
+  let value = t_fb_wl*1e9
+  echo "fb_to_wl_ns = $&value"
+end
+if t_write0 > 0
+  let value = t_write0*1e9
+  echo "write0_ns = $&value"
+end
 .endc
 .end
