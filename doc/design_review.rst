@@ -111,3 +111,138 @@ on the pending list (``signoff/pending``).
      - breaks the split after trim
      - Code 1 is budgeted with the replica and detector at their 3 sigma fast limit.
      - Replica mismatch run (pending).
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer would at a design review, netlists and benches beside their
+figures, with a few short runs at single corners. The revised plan was then read once more by a
+reviewer who had no part in it (P1 to P5). Findings F1 to F13 and P1 to P5 follow, in the same
+form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Data bitlines are 100 mV apart 0.10 to 0.16 ns after the wordline, while six NAND2 stages and
+       two inverters (0.43 ns at tt) follow the replica detector at every code. The split at code 0
+       is 0.95 V and each 50 ps step adds 40 mV, so the trim cannot set the split and gates set the
+       access time.
+     - weak design
+     - The timer drives SAE from the detector in at most two stages at code 0, and each code adds
+       thermometer-coded load on the detector's node. k is raised until code 0 gives 85 mV.
+     - column bench at every corner with 20 samples: project rows split_code0 (at least 85 mV)
+       and split_code1 (at least 100 mV) at mean minus 3 sigma.
+   * - F2
+     - At ff_hot the 0.3 um by 0.3 um tail gives 90 uA, the input pair runs at gm/Id 10.7, and the
+       second stage is released with 0.85 mV on the integrating nodes for a 10 mV input. Offset
+       sigma is 22.8 mV over 30 samples.
+     - breaks sa_offset
+     - Longer tail and more area in the second stage at the same drive.
+     - offset bench at every corner, 30 samples (sa_offset).
+   * - F3
+     - 4.10 pJ an access at tt, of which the control draws 2.19 pJ (input latches clocked every
+       cycle, D captured on reads, write chain partly running on reads, enables sent to all 16 rows,
+       nine delay cells) and the columns 1.11 pJ.
+     - breaks energy
+     - A budget by block (2.8 pJ) met by the levers of the plan's sequences.
+     - energy bench, which prints each block's energy from its own supply source and the energy
+       of an idle cycle.
+   * - F4
+     - The documents blamed the short N1 for the leakage. At ff_hot the long, low-threshold devices
+       leak most (N2 93 nA, N3 21.5 nA, N4 22 nA, N1 16 nA).
+     - wrong document
+     - The leakage cause is restated from per-terminal figures.
+     - cell bench, per-terminal leakage of one idle cell holding each value at every corner.
+   * - F5
+     - A Q that rises 0.9 ns after the clock, falls back at 1.25 ns and settles at 4.45 ns was
+       timed at 0.9 ns, so a metastable sense amplifier passed.
+     - hides a failure
+     - Each bit is timed at its last crossing toward the sampled level before the sample.
+     - unit test with a bouncing Q (test_readback).
+   * - F6
+     - errors = 1, reads_measured = 2 and read_access_ns = 1.5 were printed together.
+     - hides a failure
+     - No access time and no split are printed when any read is wrong.
+     - unit tests in test_readback, and the trimmed bench.
+   * - F7
+     - The split was abs(BL - BLB), so swapped bitlines still gave 150 mV of margin.
+     - hides a failure
+     - The split is signed by the bit that the read must return.
+     - unit tests with swapped bitlines (test_waveform).
+   * - F8
+     - The energy bench checked none of its reads, so a macro whose wordline stopped firing drew
+       less and passed.
+     - hides a failure
+     - Every read of the energy sequence is checked, and energy_pj is printed only when all are
+       right.
+     - energy bench, and unit tests of its post-processing (test_energy).
+   * - F9
+     - The write's end order was timed on a lumped WL at VDD/2. The documents claimed 0.28 ns from
+       WL falling to the driver's release, and a run at sf_cold without mismatch gave 0.229 ns.
+     - overstates margin
+     - WL's far end is timed at N3's threshold at that corner. FB and the driver may release in
+       either order once WL is down, and a row holds WL before the driver.
+     - write1 rows at every corner, 20 samples.
+   * - F10
+     - The write0 bench holds WL for 20 ns, so nothing showed that a '0' survives the real pulse
+       and FB rising.
+     - gap in coverage
+     - A write-0 case in the write1 bench, with the real control and pulse.
+     - write1 rows on the write-0 margin and the '0' held, every corner, 20 samples.
+   * - F11
+     - The arithmetic inside ngspice (energy per access, leakage per bit, the offset bisection, the
+       write-0 time) had no test with a known answer.
+     - a factor of 2 would pass
+     - Known-answer decks under tests/cases, run by pytest through the project's own decks with
+       stand-in cells.
+     - test_bench_decks and test_energy.
+   * - F12
+     - About 250 core-minutes, and over 40 minutes of wall time on 8 cores because the march was
+       queued last.
+     - run does not land
+     - Whole-macro rows first in the lock, a 64-access march, inverter Q loads, write0 ending once
+       written, faults on one-run rows.
+     - .ci/run prints the CPU time beside the wall time, and the README records both.
+   * - F13
+     - Figures in the documents came from scratch decks that were not kept (one-cell sweeps, the
+       column and timer run, the energy split).
+     - figures cannot be rerun
+     - The cell and column benches, and the energy bench's split by block.
+     - cell, column and energy benches.
+   * - P1
+     - Ending the read wordlines at SAE either saves nothing or costs reads. Cut shorter than the
+       amplifier's decision, the floating bitlines lose about 25 mV of split to kickback.
+     - breaks reads at ff_hot
+     - The wordlines stay up until LATCH has captured the decision.
+     - ctrl bench, and trimmed at every corner.
+   * - P2
+     - Switching replica cells off gives steps of 4 to 113 ps from k = 8, far from even.
+     - guard step of about 10 mV
+     - Switched load on the detector's node, thermometer-coded.
+     - column bench, SAE time at each code.
+   * - P3
+     - The selected wordline alone is about 0.27 pJ, and the listed control measures save about
+       0.73 pJ, not 0.99.
+     - energy row stays missed
+     - A 2.8 pJ budget by block, fewer clocked control nodes, and a smaller N3 and N4 in reserve.
+     - energy bench per block.
+   * - P4
+     - The listed levers bring about 250 core-minutes to about 215 before the model's block runs,
+       the new benches, the layout checks and the faults.
+     - run does not land on 2 cores
+     - A 200 core-minute budget with faults on one-run rows and a shorter clock where the
+       sequences allow.
+     - .ci/run prints the CPU time, and the README records it.
+   * - P5
+     - The specification's own script for LU.b and the wide-metal rules was dropped.
+     - the part stays unbuilt
+     - Listed as pending with its reason: the kit's deck that signoff's drc runs checks both rules,
+       and the project writes no second copy of a check that the sign-off command makes.
+     - kit_rule_scripts on the pending list.
