@@ -4,7 +4,7 @@ PYTHON ?= python3
 cells := $(wildcard cells/*.sch)
 netlists := $(patsubst cells/%.sch,build/netlist/%.spice,$(cells))
 
-.PHONY: all netlists stimulus array check-array test check typical clean
+.PHONY: all netlists stimulus array check-array test check typical crossings clean
 
 all: netlists stimulus check-array
 
@@ -40,6 +40,14 @@ check: test
 # the macro at typical: the march, with its figures
 typical: all
 	signoff sim signoff/queltra.toml march --corner tt
+
+# the shortest bench of each block once at the crossings that the corners leave out, not in CI
+CROSSINGS := ss_hot_low,ff_hot_low,ss_passives_bcs,ff_passives_wcs
+CROSSING_BENCHES := cell write0 snm offset column ctrl write1
+
+crossings: all
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

@@ -179,3 +179,23 @@ order is not the plan's. Skewing the two inverters (weak, long devices on the re
 moved the release after FB, but the gap from FB to precharge is only 0.29 to 0.37 ns, and at
 0.4 um the release landed 4 ps after precharge at fs_hot. The fix needs a longer gap from WREN to
 PREB in the control as well, and stays on the pending list.
+
+A failed measure printed a stale figure
+---------------------------------------
+The write0 deck moved its measures into a .control block so that the run can stop once the cell
+is written. With a stand-in cell whose Q never falls (``tests/cases/write0_stuck_cell.spice``),
+the deck still printed ``write0_ns = 0.528``, which was the FB-to-wordline time of the line
+before. A failed meas leaves its vector undefined, the ``let`` that used it failed, and ``echo``
+printed the value left from the line before.
+
+Fix: every meas in a .control block starts from -1 and its figure is echoed only when it is
+positive. The known-answer test of the write0 deck now checks both cases (``test_bench_decks``).
+
+Idle leakage from a short transient
+-----------------------------------
+The first cell bench took the leakage of an idle cell 2 us into a transient started from
+``.ic``. At ss_cold it gave 10.6 nA from the supply of a cell holding '1', against 13 pA from the
+operating point (``signoff sim signoff/queltra.toml cell --corner ss_cold``). Cold junctions and
+the cut-off stack settle over milliseconds, so the transient still carried their charging current.
+The idle cells now take their currents from the operating point with ``.nodeset`` on Q and QB, and
+the read figures stay in a 5 ns transient.
