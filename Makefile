@@ -1,12 +1,13 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
 cells := $(wildcard cells/*.sch)
 netlists := $(patsubst cells/%.sch,build/netlist/%.spice,$(cells))
 
-.PHONY: all netlists stimulus array check-array test check typical clean
+.PHONY: all netlists stimulus array check-array layout picture test check typical clean
 
-all: netlists stimulus check-array
+all: netlists stimulus check-array layout
 
 netlists: $(netlists)
 
@@ -29,6 +30,19 @@ netlist/queltra_array.spice: scripts/array.py
 
 check-array:
 	$(PYTHON) scripts/array.py | diff -q - netlist/queltra_array.spice
+
+layout: build/layout/queltra_array.gds
+
+build/layout/queltra_array.gds: layout/queltra_array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 || { tail build/layout/magic.log; exit 1; }
+	@test -s $@
+
+# outside CI: the drawn array as a picture for the documents
+picture: doc/queltra_array.png
+
+doc/queltra_array.png: build/layout/queltra_array.gds scripts/picture.py
+	klayout -zz -r scripts/picture.py -rd gds=$< -rd png=$@
 
 test: all
 	$(PYTHON) -m pytest -q tests

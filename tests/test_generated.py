@@ -14,10 +14,34 @@ def test_array_netlist_matches_its_generator():
     assert typed == (ROOT / "netlist/queltra_array.spice").read_text()
 
 
-def test_array_netlist_has_every_cell_once():
+def array_instances():
     text = (ROOT / "netlist/queltra_array.spice").read_text()
-    cells = [line.split()[0] for line in text.splitlines() if line.endswith("queltra_bitcell")]
-    assert len(cells) == len(set(cells)) == pattern.WORDS * pattern.BITS
+    return [line.split() for line in text.splitlines() if line.endswith("queltra_bitcell")]
+
+
+def test_array_netlist_has_every_cell_once():
+    cells = [fields for fields in array_instances() if not fields[0].startswith("Xdummy")]
+    names = [fields[0] for fields in cells]
+    assert len(names) == len(set(names)) == pattern.WORDS * pattern.BITS
+    for fields in cells:
+        row, column = fields[0][2:].split("c")
+        assert fields[1:8] == [f"BL{column}", f"BLB{column}", f"WL{row}", f"RWL{row}", f"FB{row}", "VDD", "VSS"]
+
+
+def test_array_dummies_touch_no_real_line():
+    dummies = [fields for fields in array_instances() if fields[0].startswith("Xdummy")]
+    assert len({fields[0] for fields in dummies}) == 2 * (pattern.WORDS + 2) + 2 * pattern.BITS
+    for fields in dummies:
+        assert fields[1:8] == ["VSS"] * 5 + ["VDD", "VSS"]
+
+
+def test_array_ports_and_no_wire_loads():
+    text = (ROOT / "netlist/queltra_array.spice").read_text()
+    ports = next(line for line in text.splitlines() if line.startswith(".subckt")).split()[2:]
+    expected = [f"{bus}{bit}" for bus in ("BL", "BLB") for bit in range(pattern.BITS)]
+    expected += [f"{bus}{word}" for bus in ("WL", "RWL", "FB") for word in range(pattern.WORDS)]
+    assert ports == expected + ["VDD", "VSS"]
+    assert "cparasitic" not in text
 
 
 def test_march_length_and_order():
