@@ -134,16 +134,19 @@ proc wordline_vias {j k} {
     rect via2 [expr {$width - 0.95}] [expr {$y0 + 1.48}] [expr {$width - 0.75}] [expr {$y0 + 1.68}] $j $k
 }
 
-# A dummy holds every gate and both bitline contacts at VSS: its FB piece is
-# strapped to the VSS contact, and the wordline pads to the VSS column.
+# A dummy has its RWL at VDD and its other lines at VSS, so N4 and N2 hold Q low
+# and P1 holds QB high. With every line low, QB would float and settle near 0.3 V,
+# where N2 and P2 draw about 2 uA.
 proc dummy_ties {j k} {
-    global width y0
+    global width height y0
     set w $width
+    set h $height
     rect m1 0.09 [expr {$y0 - 0.30}] [expr {$w - 0.09}] [expr {$y0 - 0.14}] $j $k
     rect m1 0.305 [expr {$y0 - 0.30}] 0.515 [expr {$y0 + 0.10}] $j $k
     rect m1 [expr {$w - 0.515}] [expr {$y0 - 0.30}] [expr {$w - 0.305}] [expr {$y0 + 0.10}] $j $k
     rect m1 2.27 [expr {$y0 - 0.30}] 2.53 [expr {$y0 + 0.10}] $j $k
-    rect m2 1.10 [expr {$y0 + 0.52}] 2.67 [expr {$y0 + 0.72}] $j $k
+    rect m2 0.765 [expr {$y0 + 0.43}] 1.055 [expr {$h + 0.085}] $j $k
+    rect via1 0.81 [expr {$h - 0.12}] 1.01 [expr {$h + 0.08}] $j $k
     rect m2 2.87 [expr {$y0 + 1.48}] [expr {$w - 1.10}] [expr {$y0 + 1.68}] $j $k
 }
 

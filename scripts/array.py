@@ -32,10 +32,10 @@ def netlist():
         for column in range(COLUMNS):
             lines.append(f"Xr{row}c{column} BL{column} BLB{column} WL{row} RWL{row} FB{row} VDD VSS queltra_bitcell")
 
-    # The ring has every line at VSS: its access and feedback devices stay off,
-    # and no dummy touches a real bitline or row line.
+    # A dummy's RWL is at VDD and its other lines at VSS, so N4 holds Q low and no
+    # storage node floats. No dummy touches a real bitline or row line.
     for name in dummies():
-        lines.append(f"{name} VSS VSS VSS VSS VSS VDD VSS queltra_bitcell")
+        lines.append(f"{name} VSS VSS VSS VDD VSS VDD VSS queltra_bitcell")
 
     lines.append(".ends queltra_array")
     return "\n".join(lines) + "\n"

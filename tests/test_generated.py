@@ -32,7 +32,7 @@ def test_array_dummies_touch_no_real_line():
     dummies = [fields for fields in array_instances() if fields[0].startswith("Xdummy")]
     assert len({fields[0] for fields in dummies}) == 2 * (pattern.WORDS + 2) + 2 * pattern.BITS
     for fields in dummies:
-        assert fields[1:8] == ["VSS"] * 5 + ["VDD", "VSS"]
+        assert fields[1:8] == ["VSS", "VSS", "VSS", "VDD", "VSS", "VDD", "VSS"]
 
 
 def test_array_ports_and_no_wire_loads():
