@@ -145,8 +145,9 @@ proc dummy_ties {j k} {
     rect m1 0.305 [expr {$y0 - 0.30}] 0.515 [expr {$y0 + 0.10}] $j $k
     rect m1 [expr {$w - 0.515}] [expr {$y0 - 0.30}] [expr {$w - 0.305}] [expr {$y0 + 0.10}] $j $k
     rect m1 2.27 [expr {$y0 - 0.30}] 2.53 [expr {$y0 + 0.10}] $j $k
-    rect m2 0.765 [expr {$y0 + 0.43}] 1.055 [expr {$h + 0.085}] $j $k
-    rect via1 0.81 [expr {$h - 0.12}] 1.01 [expr {$h + 0.08}] $j $k
+    rect m2 1.10 [expr {$y0 + 0.52}] 1.79 [expr {$y0 + 0.72}] $j $k
+    rect m2 1.50 [expr {$y0 + 0.52}] 1.79 [expr {$h + 0.085}] $j $k
+    rect via1 1.545 [expr {$h - 0.12}] 1.745 [expr {$h + 0.08}] $j $k
     rect m2 2.87 [expr {$y0 + 1.48}] [expr {$w - 1.10}] [expr {$y0 + 1.68}] $j $k
 }
 
