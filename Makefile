@@ -1,12 +1,13 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
 cells := $(wildcard cells/*.sch)
 netlists := $(patsubst cells/%.sch,build/netlist/%.spice,$(cells))
 
-.PHONY: all netlists stimulus array check-array test check typical crossings clean
+.PHONY: all netlists stimulus array check-array layout picture test check typical crossings clean
 
-all: netlists stimulus check-array
+all: netlists stimulus check-array layout
 
 netlists: $(netlists)
 
@@ -30,12 +31,28 @@ netlist/queltra_array.spice: scripts/array.py
 check-array:
 	$(PYTHON) scripts/array.py | diff -q - netlist/queltra_array.spice
 
+layout: build/layout/queltra_array.gds
+
+build/layout/queltra_array.gds: layout/queltra_array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 || { tail build/layout/magic.log; exit 1; }
+	@test -s $@
+
+# outside CI: the drawn array as a picture for the documents
+picture: doc/queltra_array.png
+
+doc/queltra_array.png: build/layout/queltra_array.gds scripts/picture.py
+	klayout -zz -r scripts/picture.py -rd gds=$< -rd png=$@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# the test command: unit tests, then the whole sign-off
+# the test command: unit tests, then the whole sign-off of each configuration, the drawn array first
 check: test
-	signoff run signoff/queltra.toml
+	status=0; \
+	signoff run signoff/array.toml || status=1; \
+	signoff run signoff/queltra.toml || status=1; \
+	exit $$status
 
 # the macro at typical: the march, with its figures
 typical: all
@@ -46,7 +63,7 @@ CROSSINGS := ss_hot_low,ff_hot_low,ss_passives_bcs,ff_passives_wcs
 CROSSING_BENCHES := cell write0 snm offset column ctrl write1
 
 crossings: all
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
