@@ -222,6 +222,17 @@ for {set r 0} {$r < 16} {incr r} {
         rect $layer $x0 $yl $x1 $yh
         set lines($name$r) [list $layer $x0 $yl [expr {$x0 + 0.20}] $yh]
     }
+
+    # FB leaves at the left edge on metal3, by a via stack in column 0 placed
+    # apart from the one of the row across the FB side
+    set xv [expr {$k % 2 == 1 ? 0.74 : 1.70}]
+    rect m1 [expr {$xv - 0.005}] [expr {$y0 - 0.365}] [expr {$xv + 0.205}] [expr {$y0 - 0.075}] 1 $k
+    rect via1 $xv [expr {$y0 - 0.32}] [expr {$xv + 0.20}] [expr {$y0 - 0.12}] 1 $k
+    rect m2 [expr {$xv - 0.02}] [expr {$y0 - 0.41}] [expr {$xv + 0.36}] [expr {$y0 - 0.03}] 1 $k
+    rect via2 $xv [expr {$y0 - 0.32}] [expr {$xv + 0.20}] [expr {$y0 - 0.12}] 1 $k
+    rect m3 [expr {-$width}] [expr {$y0 - 0.32}] [expr {$xv + 0.25}] [expr {$y0 - 0.12}] 1 $k
+    lassign $lines(FB$r) layer x0 yl x1 yh
+    set lines(FB$r) [list m3 0 $yl 0.20 $yh]
 }
 
 # ports, in the order of the netlist
