@@ -1,4 +1,4 @@
-split: read of one row of the extracted 16 x 16 array, wordlines through kit buffers
+array_split: read of one row of the extracted 16 x 16 array, wordlines through kit buffers
 .include ../netlist/queltra_array.spice
 .include ../build/netlist/queltra_bitcell.spice
 .include sg13g2_stdcell.spice
@@ -115,6 +115,11 @@ tran 10p 2.5n uic
 let split_one = v(BL15) - v(BLB15)
 let split_zero = v(BLB14) - v(BL14)
 let half = 0.5 * v(vdd)[0]
+
+* a failed meas keeps the value it had, so each starts below zero
+let t_wordline = -1
+let t_one = -1
+let t_zero = -1
 meas tran t_wordline when v(WL0)=$&half rise=1
 meas tran t_one when split_one=0.1 rise=1 td=1.2n
 meas tran t_zero when split_zero=0.1 rise=1 td=1.2n
@@ -124,10 +129,14 @@ meas tran t_zero when split_zero=0.1 rise=1 td=1.2n
 meas tran start_one find split_one at=1.5n
 meas tran start_zero find split_zero at=1.5n
 if abs(start_one) < 0.01 & abs(start_zero) < 0.01
-  let split_one_ps = (t_one - t_wordline) * 1e12
-  let split_zero_ps = (t_zero - t_wordline) * 1e12
-  echo "split_one_ps = $&split_one_ps"
-  echo "split_zero_ps = $&split_zero_ps"
+  if t_wordline > 0 & t_one > t_wordline
+    let split_one_ps = (t_one - t_wordline) * 1e12
+    echo "split_one_ps = $&split_one_ps"
+  end
+  if t_wordline > 0 & t_zero > t_wordline
+    let split_zero_ps = (t_zero - t_wordline) * 1e12
+    echo "split_zero_ps = $&split_zero_ps"
+  end
 else
   echo "bitlines not precharged, no split figure"
 end
