@@ -117,18 +117,18 @@ XcSAE SAE 0 cparasitic C=95f
 
 * each output starts on the value it must not read
 .ic v(xcolumnone.xsense.lat)=0 v(xcolumnone.xsense.latb)={vdd} v(xcolumnzero.xsense.lat)={vdd} v(xcolumnzero.xsense.latb)=0
-.ic v(xcellONE0.q)={vdd} v(xcellONE0.qb)={0} v(xcellZERO0.q)={0} v(xcellZERO0.qb)={vdd} v(xcellONE1.q)={0} v(xcellONE1.qb)={vdd} v(xcellZERO1.q)={vdd} v(xcellZERO1.qb)={0}
-.ic v(xcellONE2.q)={vdd} v(xcellONE2.qb)={0} v(xcellZERO2.q)={0} v(xcellZERO2.qb)={vdd} v(xcellONE3.q)={0} v(xcellONE3.qb)={vdd} v(xcellZERO3.q)={vdd} v(xcellZERO3.qb)={0}
-.ic v(xcellONE4.q)={vdd} v(xcellONE4.qb)={0} v(xcellZERO4.q)={0} v(xcellZERO4.qb)={vdd} v(xcellONE5.q)={0} v(xcellONE5.qb)={vdd} v(xcellZERO5.q)={vdd} v(xcellZERO5.qb)={0}
-.ic v(xcellONE6.q)={vdd} v(xcellONE6.qb)={0} v(xcellZERO6.q)={0} v(xcellZERO6.qb)={vdd} v(xcellONE7.q)={0} v(xcellONE7.qb)={vdd} v(xcellZERO7.q)={vdd} v(xcellZERO7.qb)={0}
-.ic v(xcellONE8.q)={vdd} v(xcellONE8.qb)={0} v(xcellZERO8.q)={0} v(xcellZERO8.qb)={vdd} v(xcellONE9.q)={0} v(xcellONE9.qb)={vdd} v(xcellZERO9.q)={vdd} v(xcellZERO9.qb)={0}
-.ic v(xcellONE10.q)={vdd} v(xcellONE10.qb)={0} v(xcellZERO10.q)={0} v(xcellZERO10.qb)={vdd} v(xcellONE11.q)={0} v(xcellONE11.qb)={vdd} v(xcellZERO11.q)={vdd} v(xcellZERO11.qb)={0}
-.ic v(xcellONE12.q)={vdd} v(xcellONE12.qb)={0} v(xcellZERO12.q)={0} v(xcellZERO12.qb)={vdd} v(xcellONE13.q)={0} v(xcellONE13.qb)={vdd} v(xcellZERO13.q)={vdd} v(xcellZERO13.qb)={0}
-.ic v(xcellONE14.q)={vdd} v(xcellONE14.qb)={0} v(xcellZERO14.q)={0} v(xcellZERO14.qb)={vdd} v(xcellONE15.q)={0} v(xcellONE15.qb)={vdd} v(xcellZERO15.q)={vdd} v(xcellZERO15.qb)={0}
-.ic v(xrowload0.q)={0} v(xrowload0.qb)={vdd} v(xrowload1.q)={vdd} v(xrowload1.qb)={0} v(xrowload2.q)={0} v(xrowload2.qb)={vdd} v(xrowload3.q)={vdd} v(xrowload3.qb)={0}
-.ic v(xrowload4.q)={0} v(xrowload4.qb)={vdd} v(xrowload5.q)={vdd} v(xrowload5.qb)={0} v(xrowload6.q)={0} v(xrowload6.qb)={vdd} v(xrowload7.q)={vdd} v(xrowload7.qb)={0}
-.ic v(xrowload8.q)={0} v(xrowload8.qb)={vdd} v(xrowload9.q)={vdd} v(xrowload9.qb)={0} v(xrowload10.q)={0} v(xrowload10.qb)={vdd} v(xrowload11.q)={vdd} v(xrowload11.qb)={0}
-.ic v(xrowload12.q)={0} v(xrowload12.qb)={vdd} v(xrowload13.q)={vdd} v(xrowload13.qb)={0}
+.ic v(xcellONE0.q)={vdd} v(xcellONE0.qb)=0 v(xcellZERO0.q)=0 v(xcellZERO0.qb)={vdd} v(xcellONE1.q)=0 v(xcellONE1.qb)={vdd} v(xcellZERO1.q)={vdd} v(xcellZERO1.qb)=0
+.ic v(xcellONE2.q)={vdd} v(xcellONE2.qb)=0 v(xcellZERO2.q)=0 v(xcellZERO2.qb)={vdd} v(xcellONE3.q)=0 v(xcellONE3.qb)={vdd} v(xcellZERO3.q)={vdd} v(xcellZERO3.qb)=0
+.ic v(xcellONE4.q)={vdd} v(xcellONE4.qb)=0 v(xcellZERO4.q)=0 v(xcellZERO4.qb)={vdd} v(xcellONE5.q)=0 v(xcellONE5.qb)={vdd} v(xcellZERO5.q)={vdd} v(xcellZERO5.qb)=0
+.ic v(xcellONE6.q)={vdd} v(xcellONE6.qb)=0 v(xcellZERO6.q)=0 v(xcellZERO6.qb)={vdd} v(xcellONE7.q)=0 v(xcellONE7.qb)={vdd} v(xcellZERO7.q)={vdd} v(xcellZERO7.qb)=0
+.ic v(xcellONE8.q)={vdd} v(xcellONE8.qb)=0 v(xcellZERO8.q)=0 v(xcellZERO8.qb)={vdd} v(xcellONE9.q)=0 v(xcellONE9.qb)={vdd} v(xcellZERO9.q)={vdd} v(xcellZERO9.qb)=0
+.ic v(xcellONE10.q)={vdd} v(xcellONE10.qb)=0 v(xcellZERO10.q)=0 v(xcellZERO10.qb)={vdd} v(xcellONE11.q)=0 v(xcellONE11.qb)={vdd} v(xcellZERO11.q)={vdd} v(xcellZERO11.qb)=0
+.ic v(xcellONE12.q)={vdd} v(xcellONE12.qb)=0 v(xcellZERO12.q)=0 v(xcellZERO12.qb)={vdd} v(xcellONE13.q)=0 v(xcellONE13.qb)={vdd} v(xcellZERO13.q)={vdd} v(xcellZERO13.qb)=0
+.ic v(xcellONE14.q)={vdd} v(xcellONE14.qb)=0 v(xcellZERO14.q)=0 v(xcellZERO14.qb)={vdd} v(xcellONE15.q)=0 v(xcellONE15.qb)={vdd} v(xcellZERO15.q)={vdd} v(xcellZERO15.qb)=0
+.ic v(xrowload0.q)={vdd} v(xrowload0.qb)=0 v(xrowload1.q)=0 v(xrowload1.qb)={vdd} v(xrowload2.q)={vdd} v(xrowload2.qb)=0 v(xrowload3.q)=0 v(xrowload3.qb)={vdd}
+.ic v(xrowload4.q)={vdd} v(xrowload4.qb)=0 v(xrowload5.q)=0 v(xrowload5.qb)={vdd} v(xrowload6.q)={vdd} v(xrowload6.qb)=0 v(xrowload7.q)=0 v(xrowload7.qb)={vdd}
+.ic v(xrowload8.q)={vdd} v(xrowload8.qb)=0 v(xrowload9.q)=0 v(xrowload9.qb)={vdd} v(xrowload10.q)={vdd} v(xrowload10.qb)=0 v(xrowload11.q)=0 v(xrowload11.qb)={vdd}
+.ic v(xrowload12.q)={vdd} v(xrowload12.qb)=0 v(xrowload13.q)=0 v(xrowload13.qb)={vdd}
 
 .control
 save v(vdd) v(wl) v(sae) v(preb) v(rblb) v(blone) v(blbone) v(blzero) v(blbzero) v(qone) v(qzero)
