@@ -1,0 +1,123 @@
+vdd vdd 0 {vdd}
+
+* Each code's run starts from .ic with the lines precharged, in place of an operating point that
+* took half of the run in gmin stepping. Precharge ends at 0.6 ns, both enables rise at 0.65 ns and
+* the read ends at 1.8 ns.
+vpreb preb_in 0 pwl(0 0 0.6n 0 0.65n {vdd} 1.9n {vdd} 1.95n 0)
+vwlen wlen_in 0 pwl(0 0 0.65n 0 0.7n {vdd} 1.8n {vdd} 1.85n 0)
+vrden rden_in 0 pwl(0 0 0.65n 0 0.7n {vdd} 1.8n {vdd} 1.85n 0)
+vtrim0 trim0_in 0 dc 0
+vtrim1 trim1_in 0 dc 0
+vtrim2 trim2_in 0 dc 0
+vlow low_in 0 0
+Xbuffer_preb PREB preb_in vdd 0 sg13g2_buf_8
+Xbuffer_wlen WLEN wlen_in vdd 0 sg13g2_buf_4
+Xbuffer_rden RDEN rden_in vdd 0 sg13g2_buf_4
+Xbuffer_trim0 TRIM0 trim0_in vdd 0 sg13g2_buf_1
+Xbuffer_trim1 TRIM1 trim1_in vdd 0 sg13g2_buf_1
+Xbuffer_trim2 TRIM2 trim2_in vdd 0 sg13g2_buf_1
+Xbuffer_low LOW low_in vdd 0 sg13g2_buf_1
+
+* the rest of the macro on the control's lines: 14 columns and 15 row drivers
+XcPREB PREB 0 cparasitic C=110f
+XcWLEN WLEN 0 cparasitic C=50f
+XcRDEN RDEN 0 cparasitic C=50f
+
+* data row 0 is read
+Xrow vdd vdd vdd vdd WLEN RDEN LOW WL RWL FB vdd 0 queltra_rowdrv
+XcWL WL 0 cparasitic C=16f
+XcRWL RWL 0 cparasitic C=16f
+XcFB FB 0 cparasitic C=16f
+
+* column one reads a 1 and column zero a 0, checkerboard on the other rows
+XcellONE0 BLONE BLBONE WL RWL FB vdd 0 queltra_bitcell
+XcellONE1 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE2 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE3 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE4 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE5 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE6 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE7 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE8 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE9 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE10 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE11 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE12 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE13 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE14 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcellONE15 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
+XcBLONE BLONE 0 cparasitic C=12.8f
+XcBLBONE BLBONE 0 cparasitic C=12.8f
+XcolumnONE BLONE BLBONE PREB LOW LOW SAE LATCH QONE vdd 0 queltra_column
+XcQONE QONE 0 cparasitic C=10f
+XloadONE QONEB QONE vdd 0 sg13g2_inv_1
+
+XcellZERO0 BLZERO BLBZERO WL RWL FB vdd 0 queltra_bitcell
+XcellZERO1 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO2 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO3 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO4 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO5 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO6 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO7 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO8 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO9 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO10 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO11 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO12 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO13 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO14 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcellZERO15 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
+XcBLZERO BLZERO 0 cparasitic C=12.8f
+XcBLBZERO BLBZERO 0 cparasitic C=12.8f
+XcolumnZERO BLZERO BLBZERO PREB LOW LOW SAE LATCH QZERO vdd 0 queltra_column
+XcQZERO QZERO 0 cparasitic C=10f
+XloadZERO QZEROB QZERO vdd 0 sg13g2_inv_1
+
+* the other 14 cells of row 0, on precharged lines
+Xrowload0 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload1 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload2 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload3 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload4 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload5 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload6 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload7 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload8 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload9 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload10 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload11 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload12 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+Xrowload13 vdd vdd WL RWL FB vdd 0 queltra_bitcell
+
+Xreplica PREB WLEN RDEN RBLB vdd 0 queltra_replica
+Xtimer RBLB TRIM0 TRIM1 TRIM2 SAE vdd 0 queltra_timer
+
+* LATCH from SAE as the control makes it, with 14 more columns on it
+Xsaed saed SAE vdd 0 sg13g2_dlygate4sd2_1
+Xsaedb saedb saed vdd 0 sg13g2_inv_1
+Xlgate lgate RDEN saedb vdd 0 sg13g2_and2_1
+Xlatchb latchb SAE lgate vdd 0 sg13g2_nand2_2
+Xlatch LATCH latchb vdd 0 sg13g2_inv_8
+XcLATCH LATCH 0 cparasitic C=50f
+
+* 14 more sense amplifiers (5.2 fF each at tt), the wire and the control's inputs on SAE
+XcSAE SAE 0 cparasitic C=95f
+
+.ic v(blone)={vdd} v(blbone)={vdd} v(blzero)={vdd} v(blbzero)={vdd} v(rblb)={vdd} v(xreplica.rbl)={vdd}
+.ic v(preb)=0 v(wlen)=0 v(rden)=0 v(sae)=0 v(latch)=0 v(wl)=0 v(rwl)=0 v(fb)={vdd}
+
+* each output starts on the value it must not read
+.ic v(xcolumnone.xsense.lat)=0 v(xcolumnone.xsense.latb)={vdd} v(xcolumnzero.xsense.lat)={vdd} v(xcolumnzero.xsense.latb)=0
+.ic v(xcellONE0.q)={vdd} v(xcellONE0.qb)=0 v(xcellZERO0.q)=0 v(xcellZERO0.qb)={vdd} v(xcellONE1.q)=0 v(xcellONE1.qb)={vdd} v(xcellZERO1.q)={vdd} v(xcellZERO1.qb)=0
+.ic v(xcellONE2.q)={vdd} v(xcellONE2.qb)=0 v(xcellZERO2.q)=0 v(xcellZERO2.qb)={vdd} v(xcellONE3.q)=0 v(xcellONE3.qb)={vdd} v(xcellZERO3.q)={vdd} v(xcellZERO3.qb)=0
+.ic v(xcellONE4.q)={vdd} v(xcellONE4.qb)=0 v(xcellZERO4.q)=0 v(xcellZERO4.qb)={vdd} v(xcellONE5.q)=0 v(xcellONE5.qb)={vdd} v(xcellZERO5.q)={vdd} v(xcellZERO5.qb)=0
+.ic v(xcellONE6.q)={vdd} v(xcellONE6.qb)=0 v(xcellZERO6.q)=0 v(xcellZERO6.qb)={vdd} v(xcellONE7.q)=0 v(xcellONE7.qb)={vdd} v(xcellZERO7.q)={vdd} v(xcellZERO7.qb)=0
+.ic v(xcellONE8.q)={vdd} v(xcellONE8.qb)=0 v(xcellZERO8.q)=0 v(xcellZERO8.qb)={vdd} v(xcellONE9.q)=0 v(xcellONE9.qb)={vdd} v(xcellZERO9.q)={vdd} v(xcellZERO9.qb)=0
+.ic v(xcellONE10.q)={vdd} v(xcellONE10.qb)=0 v(xcellZERO10.q)=0 v(xcellZERO10.qb)={vdd} v(xcellONE11.q)=0 v(xcellONE11.qb)={vdd} v(xcellZERO11.q)={vdd} v(xcellZERO11.qb)=0
+.ic v(xcellONE12.q)={vdd} v(xcellONE12.qb)=0 v(xcellZERO12.q)=0 v(xcellZERO12.qb)={vdd} v(xcellONE13.q)=0 v(xcellONE13.qb)={vdd} v(xcellZERO13.q)={vdd} v(xcellZERO13.qb)=0
+.ic v(xcellONE14.q)={vdd} v(xcellONE14.qb)=0 v(xcellZERO14.q)=0 v(xcellZERO14.qb)={vdd} v(xcellONE15.q)=0 v(xcellONE15.qb)={vdd} v(xcellZERO15.q)={vdd} v(xcellZERO15.qb)=0
+.ic v(xrowload0.q)={vdd} v(xrowload0.qb)=0 v(xrowload1.q)=0 v(xrowload1.qb)={vdd} v(xrowload2.q)={vdd} v(xrowload2.qb)=0 v(xrowload3.q)=0 v(xrowload3.qb)={vdd}
+.ic v(xrowload4.q)={vdd} v(xrowload4.qb)=0 v(xrowload5.q)=0 v(xrowload5.qb)={vdd} v(xrowload6.q)={vdd} v(xrowload6.qb)=0 v(xrowload7.q)=0 v(xrowload7.qb)={vdd}
+.ic v(xrowload8.q)={vdd} v(xrowload8.qb)=0 v(xrowload9.q)=0 v(xrowload9.qb)={vdd} v(xrowload10.q)={vdd} v(xrowload10.qb)=0 v(xrowload11.q)=0 v(xrowload11.qb)={vdd}
+.ic v(xrowload12.q)={vdd} v(xrowload12.qb)=0 v(xrowload13.q)=0 v(xrowload13.qb)={vdd}
