@@ -68,31 +68,51 @@ wordline rises through the same two stages as a data wordline. The lag fell to 1
 
 Split at sense enable much larger than planned
 ----------------------------------------------
-The plan budgeted 5 uA of cell current on a 30 fF bitline. The cell gives 32 to 53 uA (cell sweep) on
-about 20 fF, so a data bitline falls 100 mV within about 0.16 ns of its wordline, while the replica path
-(replica bitline to half supply, detector, three trim stages and the SAE driver) takes 0.54 to
-1.05 ns at code 0. At SAE the falling bitline is within 0.08 to 0.52 V of ground (column and timer
-run, code 0). The split rows are met with a wide margin, and the sense amplifier sees an almost full
-swing, but the trim steps (about 50 ps at tt) add delay rather than needed split. The access time
-is set by the timer's gate delays, not by the bitline.
+The plan budgeted 5 uA of cell current on a 30 fF bitline. The cell gives 31.7 to 53.3 uA (cell
+bench, ``signoff sim signoff/queltra.toml cell --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``), so a
+data bitline falls 100 mV within 0.15 to 0.24 ns of its wordline on the extracted array (array
+configuration, split_time_one). The first timer put six NAND2 stages and two inverters after the
+replica detector at every code, and the split at SAE was close to a full swing.
 
-This is recorded rather than fixed in the first cut. A weaker read path would bring the replica
-back into control of the split, but N3 also sets the write-0 time, so the choice waits for the
-trim search and the model.
+Fix: the timer was rebuilt. A detector inverter on RBLB drives a two-stage SAE driver, each code
+adds one 24 fF MIM step on the detector's node through a switch, and all 16 replica cells fire
+(k = 16). Three things stood in the way on the way there:
+
+- With 16 cells on, the replica wordline couples through 16 long N3 gates and lifts RBLB to 1.71 V
+  at tt, so RBLB reaches half supply about 155 ps after the data wordline. A data bitline gets the
+  same kick for each cell, so tracking holds, but code 0 cannot come earlier with k at its limit.
+- A detector of 1 um by 0.2 um and drivers of 2/1 and 8/4 um took 60 to 80 ps a stage, and code 0
+  came 0.36 ns after the wordline at tt. Larger devices brought it to 0.32 ns.
+- With a 0.3 um reset device the 170 fF of steps on the detector's node did not discharge during
+  precharge, and SAE stayed high at code 7. A 0.4 um device restores SAE 0.53 to 1.05 ns after PREB
+  falls.
+
+Code 0 now gives 245 to 369 mV and code 1 269 to 402 mV at mean minus 3 sigma over 20 samples (column
+bench). k cannot go higher, so code 0 stays about three times above the 85 mV that the plan asks
+of it, and the trim adds guard rather than setting the split. A lower read wordline or a smaller
+N3 would bring code 0 down, at the cost of write-0 margin and access time.
 
 Sense amplifier offset of a StrongARM latch
 -------------------------------------------
 A StrongARM latch with NMOS inputs gave an offset sigma of 24 to 35 mV whatever its sizes (offset
-bench at tt, several sizings).
+bench at tt, several sizings), because with both inputs near VDD the input pair runs at a high
+overdrive and its gain before regeneration is below one.
 
-Cause: with both inputs near VDD the input pair runs at a high overdrive, so its gain before
-regeneration is below one, and the cross-coupled pair's mismatch dominates.
+A double-tail latch followed. Its sigma was 9.6 to 12.9 mV at four corners and 22.8 mV at ff_hot
+(offset bench, 30 samples each). With the bitlines near VDD the input pair leaves saturation once
+the integrating nodes fall about 0.35 V, and the difference on those nodes then decays while both
+follow the tail down. The second stage is released only when they near the hold devices'
+threshold, by which time a 10 mV input has left under 1 mV of difference (scratch deck). A 1 um
+tail gave 13.7 mV at ff_hot over 10 samples but doubled the decision time (188 to 369 ps). A
+second stage of twice the width and length made it worse (22.7 mV with a 0.6 um tail, 36 mV with
+1 um), and a PMOS-input second stage turns on just where the pair leaves saturation.
 
-Fix: a double-tail latch, whose second stage's offset is divided by the first stage's gain, with a
-weak tail on SAE. Sigma is now 9.6 to 12.9 mV at four corners but 23.0 mV at ff_hot (offset bench,
-30 samples each, first attempt). The bisection first started from +-60 mV, which is only 2.6 sigma
-at ff_hot, so it now starts from +-150 mV. The ff_hot figure is then 22.8 mV with one sample at
--59.3 mV. The row stays on the pending list.
+Fix: an isolated latch. PMOS pass gates let the latch nodes follow BL and BLB until SAE rises, and
+a cross-coupled latch (NMOS 2 um by 0.2 um, PMOS 1 um by 0.2 um, tail on SAE) then decides from the
+sampled split, so its offset is the latch pair's own mismatch whatever the common mode. Sigma is
+8.6 to 9.4 mV at every corner over 30 samples (``signoff sim signoff/queltra.toml offset --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 30``), and a 10 mV input decides in 171 ps at tt and
+100 ps at ff_hot, against 240 and 188 ps before.
 
 Output latch offset from its pull-ups
 -------------------------------------
@@ -199,3 +219,30 @@ operating point (``signoff sim signoff/queltra.toml cell --corner ss_cold``). Co
 the cut-off stack settle over milliseconds, so the transient still carried their charging current.
 The idle cells now take their currents from the operating point with ``.nodeset`` on Q and QB, and
 the read figures stay in a 5 ns transient.
+
+Column bench cost
+-----------------
+The first column bench ran each code from its own operating point, which needed gmin stepping
+every time, and took 49 s a run with mismatch (4,297 Newton iterations, 1,926 of them in the eight
+operating points). Its 100 runs would have cost about 80 core-minutes of CI. Each code now starts
+from ``.ic`` with the lines precharged and the trim sources are stepped with ``alter``, which keeps
+the mismatch draw. The mismatch rows moved to a deck of codes 0 and 1 that stops once SAE is up
+(column_split, 8 s a run at tt without mismatch), and the sweep of all eight codes runs once a
+corner.
+
+Neighbouring bitlines coupled in the drawn array
+------------------------------------------------
+The first layout ran the bitlines of neighbouring columns 0.34 um apart on Metal2, and 10 fF of a
+bitline's 17.4 fF went to the next column, so a falling bitline would drag a floating neighbour
+by about 0.6 of its swing. VSS shields on Metal2 at every column edge cut that to 0.36 fF, at the
+cost of 23.7 fF of wire a bitline (12.8 fF was estimated) and a cell 0.28 um wider (5.54 um by
+3.80 um). The WL contact stack was moved up the N3 gate to bring WL and RWL from 18 fF of coupling
+to 5.6 fF, and the pads were mirrored so BL and BLB are within 2.4 % of each other (23.74 and
+23.18 fF, ``signoff extract signoff/array.toml queltra_array``).
+
+Dummy cells that drew microamps
+-------------------------------
+The dummy ring first held every line of its cells at VSS. With FB low, QB had no pull-down and
+settled near 0.28 V, where N2 and P2 both conduct, and each dummy drew 2.1 uA (551 nA a bit of
+leakage at tt). The dummies now have RWL at VDD, so N4 and N2 hold Q low and P1 holds QB high, and
+a dummy leaks 1.0 nA at tt and 35 nA at ff_hot.
