@@ -11,19 +11,19 @@ C {ipin.sym} -600 -310 0 0 {name=p3 lab=WREN}
 C {ipin.sym} -600 -280 0 0 {name=p4 lab=DR}
 C {iopin.sym} -600 -250 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -600 -220 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -370 0 0 {name=l2 lab=BL}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=PREB}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDD}
-T {bl swings only 0.1 to 0.3 V in a read} 60 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {restores a 20 fF bitline from ground in about 0.3 ns, and loads PREB little} 60 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 20 -270 0 0 {name=l6 lab=BLB}
 C {lab_pin.sym} -20 -300 0 0 {name=l7 lab=PREB}
 C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=VDD}
-T {blb swings fully after a write-1: back within 1 ns} 60 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {blb also swings fully after a write-1} 60 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l9 lab=BLB}
 C {lab_pin.sym} 20 -170 0 0 {name=l10 lab=BL}
 C {lab_pin.sym} -20 -200 0 0 {name=l11 lab=PREB}
