@@ -16,13 +16,13 @@ C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -370 0 0 {name=l2 lab=BL}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=PREB}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDD}
-T {restores a 20 fF bitline from ground in about 0.3 ns, and loads PREB little} 60 -410 0 0 0.2 0.2 {}
+T {restores a 20 fF bitline to 90 % in about 0.4 ns, and loads PREB little} 60 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 20 -270 0 0 {name=l6 lab=BLB}
 C {lab_pin.sym} -20 -300 0 0 {name=l7 lab=PREB}
 C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=VDD}
-T {blb also swings fully after a write-1} 60 -310 0 0 0.2 0.2 {}
+T {blb also swings fully after a write-1, same restore time} 60 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l9 lab=BLB}
 C {lab_pin.sym} 20 -170 0 0 {name=l10 lab=BL}
