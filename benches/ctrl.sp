@@ -17,89 +17,81 @@ vcol vcol 0 pwl(0 0 1n {vdd})
 vclk clk_src 0 pulse(0 {vdd} {0.2*period} 0.1n 0.1n {0.5*period-0.1n} {period})
 xbclk clk clk_src vdd 0 sg13g2_buf_4
 
-* inputs at each edge: idle, idle with the inputs moving, write 5 (0x5A3C), read 6, read 3,
-* write 10 (0x55CC), write 12 (0xA5C3), idle with the inputs moving, idle; from one access to the
-* next two address bits and eight data bits change
-vcen cen_src 0 pwl(0 {vdd} {1.85*period} {vdd} {1.85*period+0.1n} 0 {6.85*period} 0
-+ {6.85*period+0.1n} {vdd})
+* inputs at each edge, changing at the falling clock edge before it: idle, idle with every input
+* moving, write 5 (0x5A3C), read 6, read 3, write 10 (0x55CC), write 12 (0xA5C3), idle, idle; from
+* one access to the next two address bits and eight data bits change
+vcen cen_src 0 pwl(0 {vdd} {1.7*period} {vdd} {1.7*period+0.1n} 0 {6.7*period} 0
++ {6.7*period+0.1n} {vdd})
 xbcen cen cen_src vdd 0 sg13g2_buf_4
-vwen wen_src 0 pwl(0 {vdd} {0.85*period} {vdd} {0.85*period+0.1n} 0 {2.85*period} 0
-+ {2.85*period+0.1n} {vdd} {4.85*period} {vdd} {4.85*period+0.1n} 0)
+vwen wen_src 0 pwl(0 {vdd} {0.7*period} {vdd} {0.7*period+0.1n} 0 {2.7*period} 0
++ {2.7*period+0.1n} {vdd} {4.7*period} {vdd} {4.7*period+0.1n} 0)
 xbwen wen wen_src vdd 0 sg13g2_buf_4
-va0 a0_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {2.85*period} {vdd}
-+ {2.85*period+0.1n} 0 {3.85*period} 0 {3.85*period+0.1n} {vdd} {4.85*period} {vdd}
-+ {4.85*period+0.1n} 0)
+va0 a0_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {2.7*period} {vdd} {2.7*period+0.1n}
++ 0 {3.7*period} 0 {3.7*period+0.1n} {vdd} {4.7*period} {vdd} {4.7*period+0.1n} 0)
 xba0 a0 a0_src vdd 0 sg13g2_buf_4
-va1 a1_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {1.85*period} {vdd}
-+ {1.85*period+0.1n} 0 {2.85*period} 0 {2.85*period+0.1n} {vdd} {5.85*period} {vdd}
-+ {5.85*period+0.1n} 0 {6.85*period} 0 {6.85*period+0.1n} {vdd})
+va1 a1_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {1.7*period} {vdd} {1.7*period+0.1n}
++ 0 {2.7*period} 0 {2.7*period+0.1n} {vdd} {5.7*period} {vdd} {5.7*period+0.1n} 0)
 xba1 a1 a1_src vdd 0 sg13g2_buf_4
-va2 a2_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {3.85*period} {vdd}
-+ {3.85*period+0.1n} 0 {5.85*period} 0 {5.85*period+0.1n} {vdd})
+va2 a2_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {3.7*period} {vdd} {3.7*period+0.1n}
++ 0 {5.7*period} 0 {5.7*period+0.1n} {vdd})
 xba2 a2 a2_src vdd 0 sg13g2_buf_4
-va3 a3_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {1.85*period} {vdd}
-+ {1.85*period+0.1n} 0 {4.85*period} 0 {4.85*period+0.1n} {vdd} {6.85*period} {vdd}
-+ {6.85*period+0.1n} 0)
+va3 a3_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {1.7*period} {vdd} {1.7*period+0.1n}
++ 0 {4.7*period} 0 {4.7*period+0.1n} {vdd})
 xba3 a3 a3_src vdd 0 sg13g2_buf_4
-vd0 d0_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {1.85*period} {vdd}
-+ {1.85*period+0.1n} 0 {3.85*period} 0 {3.85*period+0.1n} {vdd} {4.85*period} {vdd}
-+ {4.85*period+0.1n} 0 {5.85*period} 0 {5.85*period+0.1n} {vdd} {6.85*period} {vdd}
-+ {6.85*period+0.1n} 0)
+vd0 d0_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {1.7*period} {vdd} {1.7*period+0.1n}
++ 0 {3.7*period} 0 {3.7*period+0.1n} {vdd} {4.7*period} {vdd} {4.7*period+0.1n} 0 {5.7*period} 0
++ {5.7*period+0.1n} {vdd})
 xbd0 d0 d0_src vdd 0 sg13g2_buf_4
-vd1 d1_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {1.85*period} {vdd}
-+ {1.85*period+0.1n} 0 {2.85*period} 0 {2.85*period+0.1n} {vdd} {4.85*period} {vdd}
-+ {4.85*period+0.1n} 0 {5.85*period} 0 {5.85*period+0.1n} {vdd} {6.85*period} {vdd}
-+ {6.85*period+0.1n} 0)
+vd1 d1_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {1.7*period} {vdd} {1.7*period+0.1n}
++ 0 {2.7*period} 0 {2.7*period+0.1n} {vdd} {4.7*period} {vdd} {4.7*period+0.1n} 0 {5.7*period} 0
++ {5.7*period+0.1n} {vdd})
 xbd1 d1 d1_src vdd 0 sg13g2_buf_4
-vd2 d2_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {2.85*period} {vdd}
-+ {2.85*period+0.1n} 0 {3.85*period} 0 {3.85*period+0.1n} {vdd} {5.85*period} {vdd}
-+ {5.85*period+0.1n} 0)
+vd2 d2_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {2.7*period} {vdd} {2.7*period+0.1n}
++ 0 {3.7*period} 0 {3.7*period+0.1n} {vdd} {5.7*period} {vdd} {5.7*period+0.1n} 0)
 xbd2 d2 d2_src vdd 0 sg13g2_buf_4
-vd3 d3_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {5.85*period} {vdd}
-+ {5.85*period+0.1n} 0)
+vd3 d3_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {5.7*period} {vdd} {5.7*period+0.1n}
++ 0)
 xbd3 d3 d3_src vdd 0 sg13g2_buf_4
-vd4 d4_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {3.85*period} {vdd}
-+ {3.85*period+0.1n} 0 {6.85*period} 0 {6.85*period+0.1n} {vdd})
+vd4 d4_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {3.7*period} {vdd} {3.7*period+0.1n}
++ 0)
 xbd4 d4 d4_src vdd 0 sg13g2_buf_4
-vd5 d5_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {2.85*period} {vdd}
-+ {2.85*period+0.1n} 0 {6.85*period} 0 {6.85*period+0.1n} {vdd})
+vd5 d5_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {2.7*period} {vdd} {2.7*period+0.1n}
++ 0)
 xbd5 d5 d5_src vdd 0 sg13g2_buf_4
-vd6 d6_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {1.85*period} {vdd}
-+ {1.85*period+0.1n} 0 {2.85*period} 0 {2.85*period+0.1n} {vdd} {3.85*period} {vdd}
-+ {3.85*period+0.1n} 0 {4.85*period} 0 {4.85*period+0.1n} {vdd})
+vd6 d6_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {1.7*period} {vdd} {1.7*period+0.1n}
++ 0 {2.7*period} 0 {2.7*period+0.1n} {vdd} {3.7*period} {vdd} {3.7*period+0.1n} 0 {4.7*period} 0
++ {4.7*period+0.1n} {vdd})
 xbd6 d6 d6_src vdd 0 sg13g2_buf_4
-vd7 d7_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {1.85*period} {vdd}
-+ {1.85*period+0.1n} 0 {4.85*period} 0 {4.85*period+0.1n} {vdd})
+vd7 d7_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {1.7*period} {vdd} {1.7*period+0.1n}
++ 0 {4.7*period} 0 {4.7*period+0.1n} {vdd})
 xbd7 d7 d7_src vdd 0 sg13g2_buf_4
-vd8 d8_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {1.85*period} {vdd}
-+ {1.85*period+0.1n} 0 {2.85*period} 0 {2.85*period+0.1n} {vdd})
+vd8 d8_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {1.7*period} {vdd} {1.7*period+0.1n}
++ 0 {2.7*period} 0 {2.7*period+0.1n} {vdd})
 xbd8 d8 d8_src vdd 0 sg13g2_buf_4
-vd9 d9_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {4.85*period} {vdd}
-+ {4.85*period+0.1n} 0 {6.85*period} 0 {6.85*period+0.1n} {vdd})
+vd9 d9_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {4.7*period} {vdd} {4.7*period+0.1n}
++ 0)
 xbd9 d9 d9_src vdd 0 sg13g2_buf_4
-vd10 d10_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {1.85*period} {vdd}
-+ {1.85*period+0.1n} 0 {3.85*period} 0 {3.85*period+0.1n} {vdd})
+vd10 d10_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {1.7*period} {vdd}
++ {1.7*period+0.1n} 0 {3.7*period} 0 {3.7*period+0.1n} {vdd})
 xbd10 d10 d10_src vdd 0 sg13g2_buf_4
-vd11 d11_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {2.85*period} {vdd}
-+ {2.85*period+0.1n} 0 {3.85*period} 0 {3.85*period+0.1n} {vdd} {4.85*period} {vdd}
-+ {4.85*period+0.1n} 0 {6.85*period} 0 {6.85*period+0.1n} {vdd})
+vd11 d11_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {2.7*period} {vdd}
++ {2.7*period+0.1n} 0 {3.7*period} 0 {3.7*period+0.1n} {vdd} {4.7*period} {vdd} {4.7*period+0.1n}
++ 0)
 xbd11 d11 d11_src vdd 0 sg13g2_buf_4
-vd12 d12_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {2.85*period} {vdd}
-+ {2.85*period+0.1n} 0 {4.85*period} 0 {4.85*period+0.1n} {vdd} {5.85*period} {vdd}
-+ {5.85*period+0.1n} 0)
+vd12 d12_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {2.7*period} {vdd}
++ {2.7*period+0.1n} 0 {4.7*period} 0 {4.7*period+0.1n} {vdd} {5.7*period} {vdd} {5.7*period+0.1n}
++ 0)
 xbd12 d12 d12_src vdd 0 sg13g2_buf_4
-vd13 d13_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {1.85*period} {vdd}
-+ {1.85*period+0.1n} 0 {5.85*period} 0 {5.85*period+0.1n} {vdd} {6.85*period} {vdd}
-+ {6.85*period+0.1n} 0)
+vd13 d13_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {1.7*period} {vdd}
++ {1.7*period+0.1n} 0 {5.7*period} 0 {5.7*period+0.1n} {vdd})
 xbd13 d13 d13_src vdd 0 sg13g2_buf_4
-vd14 d14_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {3.85*period} {vdd}
-+ {3.85*period+0.1n} 0 {4.85*period} 0 {4.85*period+0.1n} {vdd} {5.85*period} {vdd}
-+ {5.85*period+0.1n} 0)
+vd14 d14_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {3.7*period} {vdd}
++ {3.7*period+0.1n} 0 {4.7*period} 0 {4.7*period+0.1n} {vdd} {5.7*period} {vdd} {5.7*period+0.1n}
++ 0)
 xbd14 d14 d14_src vdd 0 sg13g2_buf_4
-vd15 d15_src 0 pwl(0 0 {0.85*period} 0 {0.85*period+0.1n} {vdd} {1.85*period} {vdd}
-+ {1.85*period+0.1n} 0 {2.85*period} 0 {2.85*period+0.1n} {vdd} {3.85*period} {vdd}
-+ {3.85*period+0.1n} 0 {5.85*period} 0 {5.85*period+0.1n} {vdd} {6.85*period} {vdd}
-+ {6.85*period+0.1n} 0)
+vd15 d15_src 0 pwl(0 0 {0.7*period} 0 {0.7*period+0.1n} {vdd} {1.7*period} {vdd}
++ {1.7*period+0.1n} 0 {2.7*period} 0 {2.7*period+0.1n} {vdd} {3.7*period} {vdd} {3.7*period+0.1n}
++ 0 {5.7*period} 0 {5.7*period+0.1n} {vdd})
 xbd15 d15 d15_src vdd 0 sg13g2_buf_4
 
 xctrl clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sae
@@ -329,7 +321,7 @@ xcsae sae 0 cparasitic C=16f
 .meas tran mode_ok param='(wren_r1 < 0.1*vdd) * (wren_r2 < 0.1*vdd) * (rden_w1 < 0.1*vdd)
 + * (rden_w2 < 0.1*vdd) * (latch_w1 < 0.1*vdd) * (latch_w2 < 0.1*vdd)'
 
-* registers as the wordline enable falls
+* registers as the wordline enable falls; the first write's data stays through the reads after it
 .meas tran addr_r1 find par('1*(v(ar0) > vdd/2) + 2*(v(ar1) > vdd/2) + 4*(v(ar2) > vdd/2) + 8*(v(ar3) > vdd/2)')
 + when v(wlen)='vdd/2' fall=1 td={3.1*period}
 .meas tran addr_r2 find par('1*(v(ar0) > vdd/2) + 2*(v(ar1) > vdd/2) + 4*(v(ar2) > vdd/2) + 8*(v(ar3) > vdd/2)')
@@ -342,6 +334,18 @@ xcsae sae 0 cparasitic C=16f
 + when v(wlen)='vdd/2' fall=1 td={3.1*period}
 .meas tran addrb_w2 find par('1*(v(arb0) > vdd/2) + 2*(v(arb1) > vdd/2) + 4*(v(arb2) > vdd/2) + 8*(v(arb3) > vdd/2)')
 + when v(wlen)='vdd/2' fall=1 td={6.1*period}
+.meas tran data_r1 find par('1*(v(dr0) > vdd/2) + 2*(v(dr1) > vdd/2) + 4*(v(dr2) > vdd/2) + 8*(v(dr3) > vdd/2)
++ + 16*(v(dr4) > vdd/2) + 32*(v(dr5) > vdd/2) + 64*(v(dr6) > vdd/2) + 128*(v(dr7) > vdd/2)
++ + 256*(v(dr8) > vdd/2) + 512*(v(dr9) > vdd/2) + 1024*(v(dr10) > vdd/2)
++ + 2048*(v(dr11) > vdd/2) + 4096*(v(dr12) > vdd/2) + 8192*(v(dr13) > vdd/2)
++ + 16384*(v(dr14) > vdd/2) + 32768*(v(dr15) > vdd/2)')
++ when v(wlen)='vdd/2' fall=1 td={3.1*period}
+.meas tran data_r2 find par('1*(v(dr0) > vdd/2) + 2*(v(dr1) > vdd/2) + 4*(v(dr2) > vdd/2) + 8*(v(dr3) > vdd/2)
++ + 16*(v(dr4) > vdd/2) + 32*(v(dr5) > vdd/2) + 64*(v(dr6) > vdd/2) + 128*(v(dr7) > vdd/2)
++ + 256*(v(dr8) > vdd/2) + 512*(v(dr9) > vdd/2) + 1024*(v(dr10) > vdd/2)
++ + 2048*(v(dr11) > vdd/2) + 4096*(v(dr12) > vdd/2) + 8192*(v(dr13) > vdd/2)
++ + 16384*(v(dr14) > vdd/2) + 32768*(v(dr15) > vdd/2)')
++ when v(wlen)='vdd/2' fall=1 td={4.1*period}
 .meas tran data_w1 find par('1*(v(dr0) > vdd/2) + 2*(v(dr1) > vdd/2) + 4*(v(dr2) > vdd/2) + 8*(v(dr3) > vdd/2)
 + + 16*(v(dr4) > vdd/2) + 32*(v(dr5) > vdd/2) + 64*(v(dr6) > vdd/2) + 128*(v(dr7) > vdd/2)
 + + 256*(v(dr8) > vdd/2) + 512*(v(dr9) > vdd/2) + 1024*(v(dr10) > vdd/2)
@@ -356,38 +360,40 @@ xcsae sae 0 cparasitic C=16f
 + when v(wlen)='vdd/2' fall=1 td={6.1*period}
 .meas tran reg_ok param='(abs(addr_r1 - 6) < 0.3) * (abs(addr_r2 - 3) < 0.3) * (abs(addr_w1 - 10) < 0.3)
 + * (abs(addr_w2 - 12) < 0.3) * (abs(addrb_r1 - 9) < 0.3) * (abs(addrb_w2 - 3) < 0.3)
-+ * (abs(data_w1 - 21964) < 0.3) * (abs(data_w2 - 42435) < 0.3)'
++ * (abs(data_r1 - 23100) < 0.3) * (abs(data_r2 - 23100) < 0.3) * (abs(data_w1 - 21964) < 0.3)
++ * (abs(data_w2 - 42435) < 0.3)'
 
-* energy of each cycle, from when its inputs change to when the next inputs change
-.meas tran q_ctrl_1 integ i(vctrl) from={0.85*period} to={1.85*period}
-.meas tran q_dec_1 integ i(vdec) from={0.85*period} to={1.85*period}
-.meas tran q_col_1 integ i(vcol) from={0.85*period} to={1.85*period}
-.meas tran q_ctrl_2 integ i(vctrl) from={1.85*period} to={2.85*period}
-.meas tran q_dec_2 integ i(vdec) from={1.85*period} to={2.85*period}
-.meas tran q_col_2 integ i(vcol) from={1.85*period} to={2.85*period}
-.meas tran q_ctrl_3 integ i(vctrl) from={2.85*period} to={3.85*period}
-.meas tran q_dec_3 integ i(vdec) from={2.85*period} to={3.85*period}
-.meas tran q_col_3 integ i(vcol) from={2.85*period} to={3.85*period}
-.meas tran q_ctrl_4 integ i(vctrl) from={3.85*period} to={4.85*period}
-.meas tran q_dec_4 integ i(vdec) from={3.85*period} to={4.85*period}
-.meas tran q_col_4 integ i(vcol) from={3.85*period} to={4.85*period}
-.meas tran q_ctrl_5 integ i(vctrl) from={4.85*period} to={5.85*period}
-.meas tran q_dec_5 integ i(vdec) from={4.85*period} to={5.85*period}
-.meas tran q_col_5 integ i(vcol) from={4.85*period} to={5.85*period}
-.meas tran q_ctrl_6 integ i(vctrl) from={5.85*period} to={6.85*period}
-.meas tran q_dec_6 integ i(vdec) from={5.85*period} to={6.85*period}
-.meas tran q_col_6 integ i(vcol) from={5.85*period} to={6.85*period}
-.meas tran q_ctrl_7 integ i(vctrl) from={6.85*period} to={7.85*period}
-.meas tran q_dec_7 integ i(vdec) from={6.85*period} to={7.85*period}
-.meas tran q_col_7 integ i(vcol) from={6.85*period} to={7.85*period}
-.meas tran q_ctrl_8 integ i(vctrl) from={7.85*period} to={8.85*period}
-.meas tran q_dec_8 integ i(vdec) from={7.85*period} to={8.85*period}
-.meas tran q_col_8 integ i(vcol) from={7.85*period} to={8.85*period}
+* energy of each cycle, from when its inputs change to when the next inputs change; a write's
+* last few tenths of a nanosecond fall in the next cycle
+.meas tran q_ctrl_1 integ i(vctrl) from={0.7*period} to={1.7*period}
+.meas tran q_dec_1 integ i(vdec) from={0.7*period} to={1.7*period}
+.meas tran q_col_1 integ i(vcol) from={0.7*period} to={1.7*period}
+.meas tran q_ctrl_2 integ i(vctrl) from={1.7*period} to={2.7*period}
+.meas tran q_dec_2 integ i(vdec) from={1.7*period} to={2.7*period}
+.meas tran q_col_2 integ i(vcol) from={1.7*period} to={2.7*period}
+.meas tran q_ctrl_3 integ i(vctrl) from={2.7*period} to={3.7*period}
+.meas tran q_dec_3 integ i(vdec) from={2.7*period} to={3.7*period}
+.meas tran q_col_3 integ i(vcol) from={2.7*period} to={3.7*period}
+.meas tran q_ctrl_4 integ i(vctrl) from={3.7*period} to={4.7*period}
+.meas tran q_dec_4 integ i(vdec) from={3.7*period} to={4.7*period}
+.meas tran q_col_4 integ i(vcol) from={3.7*period} to={4.7*period}
+.meas tran q_ctrl_5 integ i(vctrl) from={4.7*period} to={5.7*period}
+.meas tran q_dec_5 integ i(vdec) from={4.7*period} to={5.7*period}
+.meas tran q_col_5 integ i(vcol) from={4.7*period} to={5.7*period}
+.meas tran q_ctrl_6 integ i(vctrl) from={5.7*period} to={6.7*period}
+.meas tran q_dec_6 integ i(vdec) from={5.7*period} to={6.7*period}
+.meas tran q_col_6 integ i(vcol) from={5.7*period} to={6.7*period}
+.meas tran q_ctrl_7 integ i(vctrl) from={6.7*period} to={7.7*period}
+.meas tran q_dec_7 integ i(vdec) from={6.7*period} to={7.7*period}
+.meas tran q_col_7 integ i(vcol) from={6.7*period} to={7.7*period}
+.meas tran q_ctrl_8 integ i(vctrl) from={7.7*period} to={8.7*period}
+.meas tran q_dec_8 integ i(vdec) from={7.7*period} to={8.7*period}
+.meas tran q_col_8 integ i(vcol) from={7.7*period} to={8.7*period}
 .meas tran ctrl_read_pj param='-(q_ctrl_3 + q_ctrl_4)/2*vdd*1e12'
 .meas tran ctrl_write_pj param='-(q_ctrl_5 + q_ctrl_6)/2*vdd*1e12'
 .meas tran ctrl_access_pj param='(ctrl_read_pj + ctrl_write_pj)/2'
 .meas tran ctrl_idle_pj param='-q_ctrl_8*vdd*1e12'
-.meas tran ctrl_idle_inputs_pj param='-(q_ctrl_1 + q_ctrl_7)/2*vdd*1e12'
+.meas tran ctrl_idle_inputs_pj param='-q_ctrl_1*vdd*1e12'
 .meas tran decoder_read_pj param='-(q_dec_3 + q_dec_4)/2*vdd*1e12'
 .meas tran decoder_write_pj param='-(q_dec_5 + q_dec_6)/2*vdd*1e12'
 .meas tran decoder_access_pj param='(decoder_read_pj + decoder_write_pj)/2'
