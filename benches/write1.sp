@@ -45,39 +45,10 @@ Xcell BL BLB WL RWL FB vdd 0 queltra_bitcell
 Xcell0 BL0 BLB0 WL RWL FB vdd 0 queltra_bitcell
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0
 
-* rest of column 0, rows not selected, checkerboard
-Xc1 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc2 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc3 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc4 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc5 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc6 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc7 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc8 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc9 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc10 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc11 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc12 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc13 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc14 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-Xc15 BL BLB 0 0 vdd vdd 0 queltra_bitcell
-.ic v(xc1.q)={vdd} v(xc1.qb)=0
-.ic v(xc2.q)=0 v(xc2.qb)={vdd}
-.ic v(xc3.q)={vdd} v(xc3.qb)=0
-.ic v(xc4.q)=0 v(xc4.qb)={vdd}
-.ic v(xc5.q)={vdd} v(xc5.qb)=0
-.ic v(xc6.q)=0 v(xc6.qb)={vdd}
-.ic v(xc7.q)={vdd} v(xc7.qb)=0
-.ic v(xc8.q)=0 v(xc8.qb)={vdd}
-.ic v(xc9.q)={vdd} v(xc9.qb)=0
-.ic v(xc10.q)=0 v(xc10.qb)={vdd}
-.ic v(xc11.q)={vdd} v(xc11.qb)=0
-.ic v(xc12.q)=0 v(xc12.qb)={vdd}
-.ic v(xc13.q)={vdd} v(xc13.qb)=0
-.ic v(xc14.q)=0 v(xc14.qb)={vdd}
-.ic v(xc15.q)={vdd} v(xc15.qb)=0
-
-* column 1 carries its other 15 cells as their junction load only, since its BLB is held high
+* the other 15 cells of each column as their junction load, with the wire, since the write driver
+* holds each bitline
+XcBL BL 0 cparasitic C=20f
+XcBLB BLB 0 cparasitic C=20f
 XcBL0 BL0 0 cparasitic C=20f
 XcBLB0 BLB0 0 cparasitic C=20f
 
@@ -97,9 +68,7 @@ Xr13 vdd 0 WL RWL FB vdd 0 queltra_bitcell
 Xr14 vdd 0 WL RWL FB vdd 0 queltra_bitcell
 Xr15 vdd 0 WL RWL FB vdd 0 queltra_bitcell
 
-* wire loads at the planned pitch; the wordline's 30 ohm of Metal3 is left out, so its far end is WL
-XcBL BL 0 cparasitic C=12.80f
-XcBLB BLB 0 cparasitic C=12.80f
+* row wire at the planned pitch; the wordline's 30 ohm of Metal3 is left out, so its far end is WL
 XcWL WL 0 cparasitic C=16.00f
 XcRWL RWL 0 cparasitic C=16.00f
 XcFB FB 0 cparasitic C=16.00f
