@@ -2,8 +2,12 @@
 
 .subckt queltra_replica PREB WLEN RDEN RBLB VDD VSS
 
-* row driver copy, always selected, with RDEN on its wordline enable so the replica fires on reads only
-Xdriver VDD VDD VDD VDD RDEN RDEN VSS RWLREP RRWL RFB VDD VSS queltra_rowdrv
+* the decoder's group gate and a row driver, always selected, with RDEN on its wordline enable so
+* the replica fires on reads only and its wordline rises through the same stages as a data row's
+Xgateb gateb RDEN VDD VDD VSS sg13g2_nand2_1
+Xgate gate gateb VDD VSS sg13g2_inv_2
+XcGATE gate VSS cparasitic C=6.4f
+Xdriver VDD VDD VDD VDD gate gate VSS RWLREP RRWL RFB VDD VSS queltra_rowdrv
 
 * all 16 cells fire, so RBLB falls about 16 times as fast as a data bitline
 Xrep0 RBLB RWLREP VDD VSS queltra_repcell
