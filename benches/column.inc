@@ -23,8 +23,10 @@ XcPREB PREB 0 cparasitic C=110f
 XcWLEN WLEN 0 cparasitic C=50f
 XcRDEN RDEN 0 cparasitic C=50f
 
-* data row 0 is read
-Xrow vdd vdd vdd vdd WLEN RDEN LOW WL RWL FB vdd 0 queltra_rowdrv
+* the data row that is read
+* the group gate as in the decoder, row 3 of the group selected and its three other rows idle
+Xgroup vdd vdd LOW LOW vdd vdd WLEN RDEN LOW idle_wl0 idle_wl1 idle_wl2 WL idle_rwl0 idle_rwl1 idle_rwl2 RWL
++ idle_fb0 idle_fb1 idle_fb2 FB vdd 0 queltra_rowgroup
 XcWL WL 0 cparasitic C=16f
 XcRWL RWL 0 cparasitic C=16f
 XcFB FB 0 cparasitic C=16f

@@ -7,6 +7,7 @@ column: one column reading 1 and one reading 0 with the replica and timer, split
 .include ../build/netlist/queltra_timer.spice
 .include ../spice/queltra_column.spice
 .include ../spice/queltra_replica.spice
+.include ../spice/queltra_decoder.spice
 .include sg13g2_stdcell.spice
 
 .include column.inc
@@ -38,7 +39,7 @@ while code lt 8
   if (code ne 1) and (code ne 7)
     stop when v(sae) > 0.95
   end
-  tran 20p 3.5n uic
+  tran 20p 5n uic
 
   let supply = v(vdd)[0]
   let half = supply / 2
@@ -76,8 +77,8 @@ while code lt 8
   end
 
   if code eq 1
-    meas tran qoneend find v(qone) at=3.45n
-    meas tran qzeroend find v(qzero) at=3.45n
+    meas tran qoneend find v(qone) at=4.95n
+    meas tran qzeroend find v(qzero) at=4.95n
     if (saepeak gt half) and (qoneend gt 0.9 * supply) and (qzeroend lt 0.1 * supply)
       let tqone = -1
       let tqzero = -1
@@ -95,8 +96,8 @@ while code lt 8
   end
 
   if code eq 7
-    meas tran rblbend find v(rblb) at=3.45n
-    meas tran saeend find v(sae) at=3.45n
+    meas tran rblbend find v(rblb) at=4.95n
+    meas tran saeend find v(sae) at=4.95n
     if (rblbend gt 0.9 * supply) and (saeend lt 0.1 * supply)
       let tpre = -1
       let tfall = -2

@@ -7,6 +7,7 @@ column_split: one column reading 1 and one reading 0 with the replica and timer,
 .include ../build/netlist/queltra_timer.spice
 .include ../spice/queltra_column.spice
 .include ../spice/queltra_replica.spice
+.include ../spice/queltra_decoder.spice
 .include sg13g2_stdcell.spice
 
 .include column.inc

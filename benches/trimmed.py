@@ -79,7 +79,7 @@ def deck(header, netlist, stimulus, pdk_root, sequence):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n $&stop
+tran 0.2n $&stop
 rusage all
 wrdata readback.txt {clock_and_q}
 wrdata {PROBES} {probes}
