@@ -17,8 +17,8 @@ CELLS = ["queltra_bitcell", "queltra_rowdrv", "queltra_precharge", "queltra_sens
          "queltra_timer", "queltra_array"]
 FAILURE = re.compile(r"error|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
 PROBES = "probes.txt"
-NOTE = ("note: trim search not built, code fixed at 7; model_split_error_pct, split_code0_mv and split_code1_mv "
-        "are not measured because the split model and the code sweep are not built")
+NOTE = ("note: trim search not built, code fixed at 7; model_split_error_pct is not measured because the "
+        "split model is not built")
 
 
 class BenchError(Exception):
