@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each design failure met during the first cut of the macro is kept here with its cause and fix.
-Figures name the run that made them. "Cell sweep" runs are scratch ngspice decks of one cell with
-ideal sources at each corner, run outside CI; their decks are not kept.
+Each design failure met in the macro is kept here with its cause and fix. Figures of the present
+design name the bench and run that made them. Figures of earlier candidates come from "cell sweep"
+runs, scratch ngspice decks of one cell with ideal sources at each corner, whose decks were not
+kept because the candidates were dropped. The cell bench (``benches/cell.sp``) now makes the
+present cell's figures.
 
 Read bump on QB too large
 -------------------------
@@ -14,7 +16,7 @@ Cause: N3 sees the full supply on its gate in a read, so it conducts 50 to 70 uA
 of N1 and N5 at 0.6 um is too soft for that.
 
 Fix: N1 and N5 went to 2 um, and N3 to 0.6 um by 1.5 um, which keeps the write-0 lift. The bump
-fell to 30 to 38 mV over the five corners (cell sweep, candidate E4).
+is 29.8 to 38.1 mV over the five corners (cell bench, read_bump row).
 
 Read of '0' flips the cell at ff_hot
 ------------------------------------
@@ -24,8 +26,8 @@ and the cell flipped (cell sweep).
 Cause: the long N2 is a weak pull-down, and the minimum-length N4 fights it.
 
 Fix: N2 became 2 um by 0.7 um (wide for the pull-down, still long enough for a low VM2) with P2 at
-0.15 um by 0.7 um, and N4 became 0.4 um by 0.5 um. The Q bump is 57 to 129 mV over the
-corners (cell sweep, candidate E4).
+0.15 um by 0.7 um, and N4 became 0.4 um by 0.5 um. The Q bump is 55 to 125 mV over the
+corners (cell bench, read0_bump_mv).
 
 '0' read current below the three-stack
 --------------------------------------
@@ -33,7 +35,9 @@ With N4 at 0.3 um by 0.5 um the '0' read current was 42.1 uA at ss_cold against 
 three-stack (cell sweep, candidate E), which breaks the rule that the '0' path is at least as strong
 as the path the replica copies.
 
-Fix: N4 at 0.4 um. The '0' read current is now 1.24 to 1.50 times the three-stack at every corner:
+Fix: N4 at 0.4 um. The '0' read current is now 1.27 to 1.51 times the three-stack at every
+corner (cell bench, ``signoff sim signoff/queltra.toml cell --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``,
+held by the read_paths row):
 
 .. list-table::
    :header-rows: 1
@@ -43,19 +47,19 @@ Fix: N4 at 0.4 um. The '0' read current is now 1.24 to 1.50 times the three-stac
      - '0' path (uA)
    * - tt
      - 53.3
-     - 74.4
+     - 74.8
    * - ss_cold
      - 43.7
-     - 55.3
+     - 55.5
    * - ff_hot
      - 51.5
-     - 77.3
+     - 78.0
    * - sf_cold
      - 47.7
-     - 62.1
+     - 62.2
    * - fs_hot
-     - 31.8
-     - 45.7
+     - 31.7
+     - 47.1
 
 Replica wordline late by a decoder stage
 ----------------------------------------
@@ -164,12 +168,10 @@ Energy per access over the row
 The energy bench gave 4.02 pJ an access at tt (``signoff sim signoff/queltra.toml energy --corner tt``) against the 3 pJ row. The 12 load cells on the
 replica wordline had their bitlines at VDD, so each cell holding a '1' conducted through N3, N1 and
 N5 for the whole replica pulse. Their bitlines now sit at VSS, but the figure moved to 4.10 pJ, so
-that path was not the cause. A run of the energy deck with one supply source for each block (scratch
-copy, tt) gave, for each access: control 2.19 pJ, columns 1.11 pJ, decoder 0.35 pJ, replica
-0.22 pJ, timer 0.14 pJ and array 0.09 pJ. The control alone, in its own bench with a separate
-supply, draws 1.1 pJ in an idle clock cycle and 2.3 pJ in an access, against 0.5 pJ in the plan.
-Its 22 input latches are opened every cycle and follow the inputs, and its delay chains switch in
-every access. The row stays on the pending list.
+that path was not the cause. The energy bench with one supply source for each block, run on the
+first cut's circuits (commit 60d7f65, tt), gave for each access: control 2.20 pJ, columns 1.12 pJ,
+decoder 0.35 pJ, replica 0.22 pJ, timer 0.14 pJ and array 0.09 pJ. The control's 22 input latches
+were opened every cycle and followed the inputs, and its delay chains switched in every access.
 
 Trimmed deck slower than the march
 ----------------------------------
@@ -189,16 +191,16 @@ once with ``signoff sim signoff/queltra.toml write1 --corner ss_cold,ff_hot,sf_c
 
 Write driver lets go before FB rises
 ------------------------------------
-The plan ends a write with the wordline falling, then FB rising, then the write driver letting go,
-then precharge. The write driver's enable is WREN through two small inverters in the precharge cell,
-and FB is WREN through the row driver's NAND2, so the two race. The write1 bench now prints both
-gaps. The driver lets go 58 to 106 ps before FB rises and 0.30 to 0.39 ns before precharge returns
-(``signoff sim signoff/queltra.toml write1 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0``).
-The cell is not at risk, because its wordline is down at least 0.28 ns before either event, but the
-order is not the plan's. Skewing the two inverters (weak, long devices on the releasing edges)
-moved the release after FB, but the gap from FB to precharge is only 0.29 to 0.37 ns, and at
-0.4 um the release landed 4 ps after precharge at fs_hot. The fix needs a longer gap from WREN to
-PREB in the control as well, and stays on the pending list.
+In the first cut the write driver let go 58 to 106 ps before FB rose, against the order that the
+first plan asked for. The plan now asks only that the wordline's far end is below N3's threshold
+before either FB rises or the driver lets go, because a cell whose N3 is off cannot see BLB, and
+then that precharge comes last. The write1 bench holds a lone N3-sized device at 100 nA a square
+as a node at N3's threshold for the whole run, and times each gap from the wordline crossing it.
+The documents had claimed 0.28 ns at least from the wordline to the driver's release, which no
+bench measured. A run of the first control at sf_cold without mismatch gave 0.229 ns with the
+wordline taken at half supply. With the new control the least gap over 20 samples is 0.279 ns at
+ff_hot and 0.431 ns at sf_cold (``signoff sim signoff/queltra.toml write1 --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 20``).
 
 A failed measure printed a stale figure
 ---------------------------------------
@@ -246,3 +248,59 @@ The dummy ring first held every line of its cells at VSS. With FB low, QB had no
 settled near 0.28 V, where N2 and P2 both conduct, and each dummy drew 2.1 uA (551 nA a bit of
 leakage at tt). The dummies now have RWL at VDD, so N4 and N2 hold Q low and P1 holds QB high, and
 a dummy leaks 1.0 nA at tt and 35 nA at ff_hot.
+
+Energy per access, second and third attempts
+--------------------------------------------
+The energy bench now checks every read and prints each block's share from its own supply source.
+On the first cut it gave 4.11 pJ at tt: control 2.20, columns 1.12, decoder 0.35, replica 0.22,
+timer 0.14 and array 0.09 pJ, with 0.95 pJ in an idle cycle (``signoff sim signoff/queltra.toml
+energy --corner tt``, schematic array).
+
+The control was rebuilt. Only the CEN latch opens in every low phase, and the latched CEN gates
+the clock of the run state, so an idle cycle draws 0.014 pJ in the control (ctrl bench, tt). The
+address and WEN latches open only ahead of an enabled edge and the D latches only ahead of a write.
+Five delay cells, run once rising and once falling, time the write pulse in place of nine, and run
+on writes only. The decoder was split into four groups of four rows, so WLEN, RDEN and WREN reach
+only the selected group, and the precharge devices went from 1, 1.5 and 0.5 um to 0.5, 0.6 and
+0.3 um. With the new sense amplifier and timer and the extracted array, the macro draws 3.36 pJ an
+access at tt and code 7: control 1.32, columns 1.02, decoder 0.48, replica 0.24, timer 0.22 and
+array 0.09 pJ, and 0.72 pJ in an idle cycle (energy bench, tt, commit 86114bb).
+
+The figure stays over the 3 pJ row after three attempts (the replica's load cells, this control,
+and the new sense amplifier and timer). A read draws 3.9 pJ and a write 2.8 pJ. In a read the
+discharged bitline of each column falls close to ground on 24 fF of extracted wire (the estimate
+was 12.8 fF), the replica wordline drives 16 N3 gates, and at code 7 the timer switches all seven
+24 fF steps. The group gates moved about 0.1 pJ from the control's supply into the decoder's. The
+lever left is a smaller N3 and N4, which lowers the wordline's load and the read current
+together, at the cost of write-0 margin, and which changes the cell and its layout.
+
+Group enables shorted to their trunk
+------------------------------------
+The group lines inside ``queltra_rowgroup`` were first named wlen, rden and wren. SPICE names are
+not case-sensitive, so they were the ports WLEN, RDEN and WREN, and every group's inverter drove
+the trunk. No wordline rose. They are now wlenrow, rdenrow and wrenrow.
+
+Data latches reopen after a write
+---------------------------------
+Once precharge returns after a write with WEN still low, the D latches open again and close when
+the next access is a read. With inputs that change 0.65 of a period after the edge, a read after a
+write cost 1.23 pJ in the control against 0.97 pJ after a read (ctrl bench, tt). With inputs that
+change at the falling edge, as in the macro benches, the extra cost goes away at tt. At ff_hot,
+where a write ends 4.5 ns after its edge, it remains.
+
+No 7 ns clock
+-------------
+A 7 ns clock would remove about a quarter of every macro run's time points. The ctrl bench at
+``--at period=7n`` fits at tt, ff_hot and sf_cold, but at ss_cold a write ends 7.22 ns after its
+edge and the next read is missed, and at fs_hot it ends 6.98 ns after its edge. The pulse must be
+2.5 ns at ff_hot and the delay cells are about 1.46 times slower at fs_hot, and about 0.8 ns of FB
+lead and 1.3 ns of ordered write end come on top. The benches keep a 10 ns clock.
+
+Replica slower to restore with the smaller precharge
+----------------------------------------------------
+The replica column is precharged by a queltra_precharge cell, so the smaller pull-ups also slow
+the restore of RBLB after all 16 replica cells have discharged it. SAE now falls 0.97 ns after
+PREB at tt and 1.54 ns at the slowest corner (column bench at the five corners), against 0.66 and
+1.05 ns before. The column bench's window was too short to see it at ss_cold and fs_hot and printed
+no restore there, so it now runs 5 ns. A read at ss_cold still ends, SAE included, about 6.3 ns
+after its edge, inside the 10 ns clock.
