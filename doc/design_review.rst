@@ -35,16 +35,16 @@ on the pending list (``signoff/pending``).
      - breaks bitline_split
      - Code 0 gives at least 85 mV and code 1, the lowest code the search can return, at least
        100 mV at every corner.
-     - Column and timer run (scratch, see the design notes) now. The trimmed bench prints
-       split_code0_mv and split_code1_mv once the model's column run exists.
+     - Now: column_split rows split_code0 and split_code1 at every corner, 20 samples, mean
+       minus 3 sigma.
    * - R4
      - Precharge inside the FB-low window lifts QB of a cell just written to '1'.
      - breaks function
-     - A write ends with WL falling at least 0.28 ns before FB rises and before the write driver
-       lets go, and precharge returns last. The driver lets go up to 0.11 ns before FB, against the
-       plan's order, which is on the pending list.
-     - Now: write1 rows wordline_before_feedback and feedback_before_precharge at every corner,
-       20 samples, with the real control. trimmed at ff_hot and fs_hot.
+     - A write ends with WL's far end below N3's threshold before FB rises and before the write
+       driver lets go, and precharge returns last. FB and the driver may go in either order.
+     - Now: write1 rows wordline_before_feedback, wordline_before_driver,
+       feedback_before_precharge and driver_before_precharge at every corner, 20 samples, with
+       the real control. trimmed at ff_hot and fs_hot.
    * - R5
      - A write pulse sized at ss_cold is too short where write-0 is slowest.
      - breaks write-0 yield
@@ -55,14 +55,15 @@ on the pending list (``signoff/pending``).
    * - R6
      - Write-0 was budgeted as a static level only, and a slow lift misses 2 ns.
      - breaks write0_time
-     - N3 is long and 0.6 um wide, which gives a lift margin of about 0.35 V over VM2 at ss_cold
-       and sf_cold (cell sweep, design notes).
-     - Now: write0 at every corner, 50 samples.
+     - N3 is long and 0.6 um wide, which gives a lift of 0.52 V over VM2 at ss_cold and sf_cold
+       (cell bench, write0_margin_mv).
+     - Now: write0 at every corner, 50 samples, and the write-0 case of write1 inside the real
+       pulse.
    * - R7
      - The read path is slowest hot, not cold.
      - breaks read_access_stretch
-     - The three-stack gives well over 5 uA at fs_hot (31.8 uA in the cell sweep, design notes).
-     - Now: trimmed at fs_hot and ff_hot.
+     - The three-stack gives well over 5 uA at fs_hot (31.7 uA).
+     - Now: cell bench row read_current at every corner, and trimmed at fs_hot and ff_hot.
    * - R8
      - A code found on the tester must hold over supply and temperature.
      - breaks the split in use
@@ -71,9 +72,9 @@ on the pending list (``signoff/pending``).
    * - R9
      - The full-macro runs overrun CI.
      - breaks the run
-     - The simulation rate is measured first and the march keeps 96 accesses. Minutes are set for
+     - The simulation rate is measured first, the march runs 64 accesses, and minutes are set for
        each bench.
-     - Now: the rate and the CI wall time are recorded in the README.
+     - Now: .ci/run prints its wall time and CPU time, and the README records them.
    * - R10
      - A read whose Q does not change cannot be timed and shifts the clock-to-Q measure.
      - breaks the run
@@ -84,7 +85,7 @@ on the pending list (``signoff/pending``).
      - The '0' read path (N4 and N2) has no budget and no replica.
      - breaks function at the slow end
      - N4 is sized so that the '0' read current exceeds the three-stack at every corner.
-     - Now: design notes record both currents at the five corners.
+     - Now: cell bench row read_paths at every corner.
    * - R12
      - The leakage stretch row is out of reach with this cell.
      - stretch, gates nothing
@@ -110,7 +111,8 @@ on the pending list (``signoff/pending``).
      - A fast replica can leave code 1 below 100 mV.
      - breaks the split after trim
      - Code 1 is budgeted with the replica and detector at their 3 sigma fast limit.
-     - Replica mismatch run (pending).
+     - Now: column_split rows with mismatch on the columns, replica and timer, 20 samples at every
+       corner.
 
 Review of the first cut
 -----------------------
