@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,17 +5,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from queltra import energy
 from queltra.readback import measure, read_sequence, read_waveform
+from queltra.run import folder, supply
 
 
 def main():
-    run = os.environ.get("SIGNOFF_DIR")
-    if not run:
-        sys.exit("SIGNOFF_DIR is not set")
-    run = Path(run)
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        sys.exit(f"SIGNOFF_VDD is not a supply: {os.environ.get('SIGNOFF_VDD')!r}")
+    run = folder()
+    vdd = supply()
 
     # a macro that stops reading draws less, so no energy is printed unless every read is right
     try:

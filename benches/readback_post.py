@@ -1,20 +1,15 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from queltra.readback import measure_run
+from queltra.run import folder, supply
 
 
 def main():
-    run = os.environ.get("SIGNOFF_DIR")
-    if not run:
-        sys.exit("SIGNOFF_DIR is not set")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        sys.exit(f"SIGNOFF_VDD is not a supply: {os.environ.get('SIGNOFF_VDD')!r}")
+    run = folder()
+    vdd = supply()
 
     try:
         result = measure_run(run, vdd)

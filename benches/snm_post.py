@@ -1,17 +1,14 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from queltra.run import folder
 from queltra.snm import read_snm_files
 
 
 def main():
-    run = os.environ.get("SIGNOFF_DIR")
-    if not run:
-        sys.exit("SIGNOFF_DIR is not set")
-    run = Path(run)
+    run = folder()
 
     # curve A forces Q, so the low lobe is the cell holding 0
     try:
