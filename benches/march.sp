@@ -11,9 +11,7 @@ march: whole macro at code 7, checkerboard, its inverse and the march order at 1
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .control
-* 0.2 ns is the largest step; against 0.1 ns it moved the read access of the short bench at tt
-* from 1.353 to 1.349 ns and cut the run by 11 %
-tran 0.2n $&stop
+tran 0.1n $&stop
 echo march > sequence.txt
 wrdata readback.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc

@@ -79,7 +79,7 @@ def deck(header, netlist, stimulus, pdk_root, sequence):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2n $&stop
+tran 0.1n $&stop
 rusage all
 wrdata readback.txt {clock_and_q}
 wrdata {PROBES} {probes}
@@ -94,7 +94,10 @@ def simulate(run):
         status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=output, stderr=subprocess.STDOUT)
     if status.returncode != 0:
         raise BenchError(f"ngspice exited with {status.returncode}, see {log}")
-    failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURE.search(line)]
+    # a warning of a singular matrix at the operating point is resolved by gmin stepping, so only
+    # lines that are not warnings count
+    failures = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                if FAILURE.search(line) and not line.lstrip().lower().startswith("warning")]
     if failures:
         raise BenchError(f"ngspice: {failures[0]} (and {len(failures) - 1} more lines), see {log}")
     for name in ("readback.txt", PROBES):

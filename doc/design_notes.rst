@@ -304,3 +304,18 @@ PREB at tt and 1.54 ns at the slowest corner (column bench at the five corners),
 1.05 ns before. The column bench's window was too short to see it at ss_cold and fs_hot and printed
 no restore there, so it now runs 5 ns. A read at ss_cold still ends, SAE included, about 6.3 ns
 after its edge, inside the 10 ns clock.
+
+Timestep too small with a 0.2 ns step
+-------------------------------------
+The macro decks were given a 0.2 ns largest step, which changed the short bench's read access at
+tt by 4 ps and cut its run by 11 %. In the whole run on commit 86114bb the march and trimmed decks
+at tt both stopped at 439.67 ns, at the falling clock edge where every input changes, with
+"Timestep too small" in the kit buffer that drives CLK. The same decks at the four other corners ran
+through. The macro decks went back to a 0.1 ns step.
+
+Trimmed failed on a warning
+---------------------------
+In the same run trimmed at ss_cold simulated every access but failed, because its log check took
+the warning "singular matrix" at the operating point, which gmin stepping resolves, for a failed
+simulation. Warnings no longer count, while an aborted run, a timestep failure and ngspice's exit
+status still do.
