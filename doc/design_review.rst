@@ -211,7 +211,9 @@ form.
      - run does not land
      - Whole-macro rows first in the lock, a 64-access march, inverter Q loads, write0 ending once
        written, faults on one-run rows.
-     - .ci/run prints the CPU time beside the wall time, and the README records both.
+     - .ci/run prints the CPU time beside the wall time, and the README records both. The run on
+       commit b4c23b2 took 371 core-minutes, still over the budget, and stands in the pending
+       list as ci_budget.
    * - F13
      - Figures in the documents came from scratch decks that were not kept (one-cell sweeps, the
        column and timer run, the energy split).
@@ -241,7 +243,7 @@ form.
      - run does not land on 2 cores
      - A 200 core-minute budget with faults on one-run rows and a shorter clock where the
        sequences allow.
-     - .ci/run prints the CPU time, and the README records it.
+     - .ci/run prints the CPU time, and the README records it (ci_budget on the pending list).
    * - P5
      - The specification's own script for LU.b and the wide-metal rules was dropped.
      - the part stays unbuilt

@@ -11,14 +11,14 @@ Its sense enable comes from a replica bitline whose delay is set by a 3-bit trim
         |                                                   |
   +-----v------+  AR, ARB, WLEN,   +-----------+     +------v------+
   |  control   |  RDEN, WREN       |  decoder  |     |   replica   |
-  | kit cells  |------------------>| 16 rowdrv |     | column and  |
-  |            |                   +-----+-----+     |   timer     |
-  |            |  WLEN, RDEN, PREB       |           |             |
+  | kit cells  |------------------>| 4 groups  |     | column and  |
+  |            |                   | of 4 rows |     |   timer     |
+  |            |  WLEN, RDEN, PREB +-----+-----+     |             |
   |            |-------------------------|---------->|             |
   +--+------+--+                         | WL RWL FB +------+------+
      |      |                    +-------v--------+         | SAE
      |      |                    | 16 x 16 array  |         |
-     |      | PREB, WREN, DR     |      (7T)      |         |
+     |      | PREB, WREN, DR     | (7T, drawn)    |         |
      |      v                    +-------+--------+         |
      |  +--------------------------------v--+  BL, BLB      |
      |  | 16 columns: precharge, write      |<--------------+
@@ -31,159 +31,227 @@ Its sense enable comes from a replica bitline whose delay is set by a 3-bit trim
 | Port | Direction | Description |
 |---|---|---|
 | CLK | input | A rising edge starts an access |
-| CEN | input | Chip enable, active low |
+| CEN | input | Chip enable, active low; with CEN high the clock reaches only the enable latch |
 | WEN | input | Write enable, active low (high reads) |
 | A0..A3 | input | Word address, sampled at the rising edge |
-| D0..D15 | input | Write data, sampled at the rising edge |
+| D0..D15 | input | Write data, sampled at the rising edge of a write |
 | TRIM0..TRIM2 | input | Sense-enable delay code, 0 is the shortest |
 | Q0..Q15 | output | Read data, held until the next read |
 | VDD, VSS | supply | 1.2 V nominal |
 
 ## Results
 
-Every figure below is from schematic netlists: the leaf cells from xschem, and the array with
-estimated wire loads, because the array is not drawn yet. No figure is extracted and none comes
-from the model, which is not built yet. Unless another run is named, the figures come from one run
-of `.ci/run` (`make check`, which ends in `signoff run signoff/queltra.toml`) on a clean clone of
-commit f21f22d, which took 2,539 s on 8 cores. Macro figures are at trim code 7, because the trim search is not built yet.
+The figures below come from one run of `.ci/run` on a clean clone of commit b4c23b2. It ended
+SIGNOFF PASS for the drawn array (`signoff/array.toml`) and SIGNOFF OPEN for the macro
+(`signoff/queltra.toml`), whose failed items all stand in `signoff/pending`, so the macro is not
+signed off. The 16 x 16 array is drawn and every macro bench simulates its extracted netlist
+(capacitance only). Every other block is simulated from its schematic, and the model is not built
+yet. Macro figures are at trim code 7, because the trim search is not built yet.
 
-| Row | Limit | Result | Worst corner | Status |
-|---|---|---|---|---|
-| read_access | at most 5 ns | 3.16 ns | ss_cold | met |
-| read_access_stretch | at most 4 ns | 3.16 ns | ss_cold | met (stretch) |
-| write0_time | at most 2 ns, mean + 3 sigma | 0.99 ns | ss_cold, 50 samples | met |
-| read_snm | at least 60 mV, mean - 3 sigma | 104.6 mV | ff_hot, 50 samples | met |
-| bitline_split | at least 100 mV | 926 mV | ff_hot | met |
-| sa_offset | at most 15 mV sigma | 22.8 mV | ff_hot, 30 samples | missed, pending |
-| energy | at most 3 pJ | 4.10 pJ | tt | missed, pending |
-| model_split | at most 15 % | not measured | | pending, model not built |
-| function_typical | 0 errors | 0 errors, 48 of 48 reads | tt, march | met |
-| function_corners | 0 errors | 0 errors, 32 of 32 reads | every corner | met |
-| leakage | at most 500 pA a bit | 81,783 pA | ff_hot | missed (stretch) |
-| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | not measured | | pending, engine not built |
+| Row | Limit | Result | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| function_typical | 0 errors | 0 errors, 32 of 32 reads | tt | extracted array | met |
+| function_corners | 0 errors | 0 errors, 32 of 32 reads | every corner | extracted array | met |
+| read_access | at most 5 ns | 2.02 ns | ss_cold | extracted array | met |
+| bitline_split | at least 100 mV | 348 mV | ff_hot | extracted array | met |
+| energy | at most 3 pJ | 3.36 pJ | tt | extracted array | missed after three attempts, pending |
+| model_split | at most 15 % | not measured |  | model | pending, model not built |
+| write0_time | at most 2 ns, mean + 3 sigma | 0.994 ns | ss_cold, 50 samples | schematic cell | met |
+| read_snm | at least 60 mV, mean - 3 sigma | 105 mV | ff_hot, 50 samples | schematic cell | met |
+| sa_offset | at most 15 mV, sigma | 9.41 mV | ff_hot, 30 samples | schematic | met |
+| leakage | at most 500 pA a bit | 91,071 pA | ff_hot | extracted array | missed (stretch) |
+| read_access_stretch | at most 4 ns | 2.02 ns | ss_cold | extracted array | met (stretch) |
+| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | not measured | | | pending, engine not built |
 
 The figures at each corner:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Read access, code 7 (ns) | 1.94 | 3.16 | 1.42 | 2.41 | 2.57 |
-| Bitline split at SAE, code 7 (mV) | 1134 | 1093 | 926 | 1081 | 967 |
-| Write pulse in the macro (ns) | 3.54 | 4.53 | 3.16 | 4.05 | 4.75 |
-| Write-0, mean + 3 sigma (ns) | 0.53 | 0.99 | 0.40 | 0.81 | 0.62 |
-| Read SNM, mean - 3 sigma (mV) | 209.6 | 236.4 | 104.6 | 229.7 | 125.5 |
-| Sense-amplifier offset sigma (mV) | 10.1 | 10.0 | 22.8 | 9.8 | 12.9 |
+| Read access, code 7 (ns) | 1.37 | 2.02 | 1.05 | 1.57 | 1.82 |
+| Bitline split at SAE, code 7 (mV) | 473 | 525 | 348 | 413 | 399 |
+| Split at SAE, code 0, mean - 3 sigma (mV) | 282 | 311 | 222 | 272 | 238 |
+| Split at SAE, code 1, mean - 3 sigma (mV) | 313 | 342 | 246 | 296 | 267 |
+| Write-0, mean + 3 sigma (ns) | 0.534 | 0.994 | 0.398 | 0.808 | 0.619 |
+| Read SNM, mean - 3 sigma (mV) | 210 | 236 | 105 | 230 | 126 |
+| Sense-amplifier offset sigma (mV) | 8.84 | 8.72 | 9.41 | 8.64 | 8.87 |
+| Write-1 pulse margin, mean - 3 sigma (ns) | 1.95 | 2.75 | 1.05 | 2.42 | 1.98 |
+| Write pulse in the macro, shortest (ns) | 3.44 | 4.37 | 3.06 | 3.74 | 4.52 |
+| Read current of a '1' (uA) | 53.3 | 43.7 | 51.5 | 47.7 | 31.7 |
 
-The project adds its own rows on the write sequence, run by the write1 bench with the real control
-and 20 mismatch samples at every corner, in the same run.
+The project adds rows of its own, in the same run.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| write1_margin (pulse left after Q of a write-1 passes half supply, mean - 3 sigma) | at least 0.5 ns | 1.09 ns | ff_hot |
-| write1_held (Q after the write and precharge, share of VDD) | at least 0.9 | 0.995 | ff_hot |
-| write_pulse | at least 2.5 ns | 3.06 ns | ff_hot |
-| feedback_before_wordline | at least 0.2 ns | 0.39 ns | ff_hot |
-| wordline_before_feedback | at least 0.1 ns | 0.28 ns | sf_cold |
-| feedback_before_precharge | at least 0.1 ns | 0.28 ns | ff_hot |
+| write1_margin | at least 0.5 ns, mean - 3 sigma | 1.05 ns | ff_hot, 20 samples |
+| write1_held | at least 0.9 | 0.995 | ff_hot, 20 samples |
+| write0_margin | at least 0.5 ns, mean - 3 sigma | 2.61 ns | ff_hot, 20 samples |
+| write0_held | at least 0.9 | 1 | ff_hot, 20 samples |
+| write_pulse | at least 2.5 ns | 3.04 ns | ff_hot, 20 samples |
+| feedback_before_wordline | at least 0.2 ns | 0.387 ns | ff_hot, 20 samples |
+| wordline_before_feedback | at least 0.1 ns | 0.426 ns | ff_hot, 20 samples |
+| wordline_before_driver | at least 0.1 ns | 0.279 ns | ff_hot, 20 samples |
+| feedback_before_precharge | at least 0.1 ns | 0.206 ns | ff_hot, 20 samples |
+| driver_before_precharge | at least 0.1 ns | 0.298 ns | ff_hot, 20 samples |
+| read_current | at least 5 uA | 31.7 uA | fs_hot |
+| read_paths | at least 1 | 1.27 | ss_cold |
+| read_bump | at most 80 mV | 38.1 mV | ff_hot |
+| write0_nominal | at most 2 ns | 0.514 ns | tt |
+| split_code0 | at least 85 mV, mean - 3 sigma | 222 mV | ff_hot, 20 samples |
+| split_code1 | at least 100 mV, mean - 3 sigma | 246 mV | ff_hot, 20 samples |
+| trim_step | at least 10 ps | 18.1 ps | ff_hot |
 
-The split at sense enable is close to a full swing at every corner. The cell's read current (31.8
-to 53.3 uA through the three-stack, in the one-cell sweep of the design notes) is far above the
-5 uA that the replica timing was planned for, so a data bitline has fallen 100 mV within about
-0.16 ns of its wordline (column and timer run at tt, design notes), long before the replica path
-fires. The leakage row is
-out of reach with this cell, because a cell holding '0' has its short N1 off with the full supply
-across it.
+The energy bench gives, for each access at tt: control 1.32 pJ, columns 1.02 pJ, decoder 0.48 pJ,
+replica 0.24 pJ, timer 0.22 pJ and array 0.09 pJ, and 0.72 pJ for an idle cycle with CEN high.
+
+The split at sense enable is well above 100 mV at every code, because the cell's read current
+(31.7 to 53.3 uA through the three-stack, cell bench) drops a data bitline by 100 mV within 0.15 to
+0.24 ns of its wordline on the extracted array, and all 16 replica cells already fire. The trim
+therefore adds guard rather than setting the split. The energy row is missed at 3.36 pJ after three
+attempts, and the leakage row (stretch) is out of reach with this cell, because the long,
+low-threshold N2, N3 and N4 leak most. Both stand in `signoff/pending` with their causes.
+
+The shortest bench of each block was also run at four crossings that the corners leave out
+(ss and ff at 1.08 V and 125 C, ss with best-case and ff with worst-case passives). Every block
+worked there, and the figures are in `doc/corner_crossings.rst`.
 
 ## Tools
 
 The project needs the `signoff` command, which judges every figure against the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
-failed only in items that stand in `signoff/pending`. It also needs ngspice, xschem and the IHP
-SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (installed by `.ci/run`).
+failed only in items that stand in `signoff/pending`. It also needs ngspice, xschem, Magic, KLayout
+and the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (installed by
+`.ci/run`).
 
-Two commands cover normal use:
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make all` | Netlists the cells, writes the stimulus, checks the generated array netlist and draws the array in Magic | about 1 minute |
+| `make check` | Everything above, the unit tests, then `signoff run` on `signoff/array.toml` and `signoff/queltra.toml` | 48 minutes, 371 core-minutes |
+| `make typical` | The march bench at tt alone (64 accesses) | about 45 minutes on one core |
+| `make crossings` | The shortest bench of each block at the four crossings, not in CI | about 15 minutes |
+| `make picture` | `doc/queltra_array.png` from the drawn array, not in CI | seconds |
 
-| Command | What it does |
-|---|---|
-| `make typical` | Builds the netlists and runs the whole macro at tt (the march bench), printing its figures |
-| `make check` | Builds everything, runs the unit tests, then `signoff run signoff/queltra.toml` whole |
-
-`make check` is the test command that CI runs.
+`make check` is the test command that CI runs. `.ci/run` prints the pending list first and its wall
+time and CPU time last. The run above took 2,868 s of wall time and 371 core-minutes on 8 cores,
+which is over the plan's budget of 200 core-minutes and would not end within 120 minutes on 2
+cores. The six whole-macro runs (trimmed at five corners and the march) take about 45 CPU-minutes
+each and dominate it. The budget stands in `signoff/pending`.
 
 ## Design
 
 Every access reads or writes one whole row, so the array has no column multiplexer and no
 half-selected cell. The leaf cells are xschem schematics in `cells/`, with the reason for each size
-written beside the device. The levels above them are SPICE in `spice/`. The array netlist
-`netlist/queltra_array.spice` is generated by `scripts/array.py` from a planned cell pitch of
-5.0 um by 4.0 um and 0.2 fF/um of wire on every line (the kit's cparasitic), and a test fails if the
-two differ. The control is built from the kit's standard cells and is simulated at transistor level.
+written beside the device. The levels above them are SPICE in `spice/`. The control is built from
+the kit's standard cells and is simulated at transistor level.
 
 | Block | Source | Content |
 |---|---|---|
 | queltra_bitcell | cells/ | 7T cell: P1/N1 with N1 on N5 (gate FB), P2/N2, N3 from BLB on WL, N4 from BL on RWL |
 | queltra_rowdrv | cells/ | Static NAND4 row select, WL and RWL drivers, NAND2 FB driver |
 | queltra_precharge | cells/ | Precharge and equaliser on PREB, single-ended write driver on BLB |
-| queltra_sense | cells/ | Double-tail latch sense amplifier, output latch on LATCH, output buffer |
+| queltra_sense | cells/ | Pass gates onto a cross-coupled latch that decides on SAE, output latch on LATCH, output buffer |
 | queltra_repcell | cells/ | Bitcell devices with Q and FB tied high, always reading '1' through N3, N1 and N5 |
-| queltra_timer | cells/ | Replica detector, three binary delay stages selected by TRIM, SAE driver |
-| queltra_ctrl | spice/ | Input latches, access flip-flop and self-timed read and write sequences, kit cells only |
-| queltra_decoder, queltra_column, queltra_replica, queltra | spice/ | Row drivers, column periphery, replica column with 4 replica cells, macro top |
+| queltra_timer | cells/ | Replica detector, seven 24 fF steps switched onto its output by the decoded TRIM code, two-stage SAE driver |
+| queltra_array | netlist/, layout/ | 256 cells in a ring of 68 dummies; netlist typed out by `scripts/array.py`, layout drawn by `layout/queltra_array.tcl` |
+| queltra_ctrl | spice/ | Enable latch and gated clock, input latches, run state and self-timed read and write sequences |
+| queltra_decoder | spice/ | Four groups of four row drivers, each group's enables gated by A3 and A2 |
+| queltra_column, queltra_replica, queltra_core, queltra | spice/ | Column periphery, replica column of 16 firing cells with its own group gate, row driver and precharge, macro with a supply port for each block, and the macro top |
 
-A read raises WL and RWL of the addressed row together with the replica wordline. The replica
-bitline falls four times faster than a data bitline, the detector fires near half supply, and SAE
-follows after the delay that TRIM selects. LATCH then captures the sense amplifier's decision, the
+A read raises WL and RWL of the addressed row together with the replica wordline. All 16 replica
+cells discharge the replica bitline, the detector fires, and SAE follows after the load that TRIM
+switches onto the detector's output (20 to 37 ps a code). The sense amplifier's pass gates close
+as SAE rises, so its latch decides on the split alone. LATCH then captures the decision, the
 wordlines fall and precharge returns.
 
 A write first drives FB of the addressed row low, which cuts the feedback of its cells, and drives
 every BLB from its write driver (high for a '0', low for a '1'). The wordline rises at least 0.2 ns
-later and stays up for a pulse timed by a kit delay chain. The write ends with the wordline
-falling first. The write driver then lets go and FB rises, and precharge returns last. The plan puts
-FB ahead of the driver, but the driver lets go up to 0.11 ns earlier, which is on the pending list.
+later and stays up for a pulse timed by five kit delay cells, run once rising and once falling.
+The write ends with the wordline's far end below N3's threshold before FB rises and before the
+write driver lets go, in either order, and precharge returns last.
+
+In an idle cycle (CEN high) only the enable latch is clocked. The address and WEN latches open only
+ahead of an enabled edge, and the data latches only ahead of a write.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
 applies.
 
+## Layout
+
+The array is drawn by `layout/queltra_array.tcl`, a Magic script that draws the cell once, mirrors
+it so that neighbours share contacts and wells, and places 18 x 18 sites: the 256 cells and a ring
+of 68 dummies whose RWL is tied to VDD, so that their storage nodes hold a state. Bitline pairs run
+on Metal2 between VSS shields, WL and RWL on Metal3 and FB on Metal1, and every port is labelled on
+metal at the array edge. Substrate ties run in four rows, at most 12 um from any N+ area.
+
+The capacitances below come from `signoff extract signoff/array.toml queltra_array`.
+
+| Figure | Value |
+|---|---|
+| Cell pitch | 5.54 um along the wordlines, 3.80 um along the bitlines |
+| Array with dummies and ties | 101.7 um by 70.4 um, 7,161 um2 |
+| Extracted BL, BLB | 23.7 and 23.2 fF, 0.36 fF to the next column |
+| Extracted WL, RWL, FB | 23.8, 17.8 and 24.1 fF |
+
+![drawn array](doc/queltra_array.png)
+
+`signoff/array.toml` judges the drawn array alone: the kit's DRC deck, LVS against the generated
+netlist, extraction, and the time for one cell of the extracted array to split its bitline pair by
+100 mV (at most 300 ps at tt, ss_cold, ff_hot and fs_hot). The kit's deck that its drc runs checks
+LU.b and the wide-metal spacing rules. The project keeps no script of its own for those two rules,
+because it writes no second copy of a check that the sign-off command makes, and that part of the
+specification stays on the pending list with this reason.
+
 ## Simulation
 
-Every simulation uses ngspice with `reltol=1e-3` and the KLU solver. The whole macro with its bench
-has 4,381 PSP transistors. A four-access macro run at tt (two idle cycles, two writes, two reads,
-70 ns) took 2 min 18 s of wall time, about 35 s an access or 20 s a clock cycle
-(`signoff sim signoff/queltra.toml short --corner tt`, then with `method=gear` as well, on this
-machine with other runs sharing it). The same run with `method=gear reltol=1e-4` and the default
-solver took 13 min 40 s.
-In an earlier whole run (commit b19b830, 2,313 s), the march (96 accesses, 98 clock cycles) ran
-for 28.5 minutes, starting 8 minutes into the run, and set the wall time. The run above took
-2,539 s, with the write1 rows at five corners in place of one.
+Every simulation uses ngspice with `reltol=1e-3`, the KLU solver and one thread, and the macro
+benches take at most a 0.1 ns step. A 0.2 ns step cut a run by 11 % but stopped the march at tt with
+"Timestep too small" (design notes). The whole macro with its bench has 4,348 PSP transistors, 476
+of them in the dummy ring, and the extracted array adds about 10,000 coupling capacitors. A
+four-access run (`signoff sim signoff/queltra.toml short --corner tt`) took 4 min 14 s on a
+machine shared with other runs, about 36 s a clock cycle, and each 64-access macro run takes about
+40 CPU-minutes. A 7 ns clock would cut a quarter of every macro run, but a write at ss_cold ends
+7.2 ns after its edge, so the benches keep a 10 ns clock.
 
 ## Verification
 
 `signoff/queltra.toml` includes a copy of the locked limits (`signoff/queltra.limits.toml`) and
-lists the leaf cells, the array and the benches. Every bench is a plain ngspice deck, except
+lists the leaf cells, the drawn array and the benches. Every bench is a plain ngspice deck, except
 trimmed, which writes and runs its own deck so that it can later hold the model and the trim
-search. Measurement code (`queltra/`) has unit tests under `tests/`.
+search. Measurement code (`queltra/`) has unit tests under `tests/`, and the arithmetic inside the
+write0 and leakage decks is tested against stand-in cells with a known answer
+(`tests/cases/`).
 
 | Bench | Form | Holds | Prints |
 |---|---|---|---|
-| march | deck and read-back | macro at code 7, tt, 96 accesses | errors, reads_measured, read_access_ns |
-| trimmed | command | macro at code 7, both backgrounds, 64 accesses | errors, reads_measured, read_access_ns, split_mv, write_pulse_ns, trim_code |
-| energy | deck | macro, 16 accesses of random data, half writes | energy_pj |
-| write0 | deck | one cell on a full bitline with its row and write drivers, WL held 20 ns | write0_ns |
-| write1 | deck | one cell with the real control, row driver and write driver | write1_margin_ns, write_pulse_ns and the write's end order |
+| march | deck and read-back | macro at code 7, tt, 64 accesses | errors, reads_measured, read_access_ns |
+| trimmed | command | macro at code 7, the same 64 accesses, every corner | errors, reads_measured, read_access_ns, split_mv, write_pulse_ns, trim_code |
+| energy | deck and post | macro, 16 accesses of random data, half writes, every read checked | energy_pj, each block's share, energy_idle_pj |
+| cell | deck | one cell without mismatch | read currents and bumps, VM2, write-0 lift, N3's threshold, per-terminal leakage |
+| column | deck | a '1' and a '0' column with the replica, timer and a row group, codes 0 to 7 | SAE time and signed split at each code, trim_step_min_ps, SAE to Q, SAE restore |
+| column_split | deck | the same circuit, codes 0 and 1, mismatch | split_code0_mv, split_code1_mv |
+| write0 | deck | one cell on a full bitline with its row and write drivers, WL held 20 ns, run ends once written | write0_ns |
+| write1 | deck | a write-1 and a write-0 cell with the real control, row group and write driver | pulse margins, levels held, the write's end gaps timed at N3's threshold |
 | snm | deck and post | one cell in the read condition, two transfer curves | read_snm_mv |
 | offset | deck | sense amplifier, bisection of the input split | offset_mv |
-| leakage | deck | array idle, checkerboard, transient | leakage_pa |
-| ctrl | deck | the control alone (run by `signoff sim`, no row) | sequence gaps |
-| short | deck and read-back | macro, two writes and two reads, for the simulation rate (`signoff sim`, no row) | errors, reads_measured, read_access_ns |
+| leakage | deck | extracted array idle, checkerboard | leakage_pa |
+| array_split | deck | extracted array, one row read (array configuration) | split_one_ps, split_zero_ps |
+| ctrl | deck | control, decoder and precharge, each on its own supply (`signoff sim`, no row) | sequence gaps, energy per read, write and idle cycle |
+| short | deck and read-back | macro, two writes and two reads (`signoff sim`, no row) | errors, reads_measured, read_access_ns |
 
-The march writes the checkerboard, then reads each word and overwrites it with its inverse
-ascending, then reads and rewrites the checkerboard descending, then reads it. Reads are ordered so
-that every Q bit changes from one read to the next, and a read whose outputs cannot be timed fails
-the run. Until the trim search exists, trimmed runs at code 7, which is also the slowest code a part
-can be trimmed to.
+The march writes the checkerboard ascending, then reads each word and overwrites it with its
+inverse ascending, then reads the inverse descending. Reads are ordered so that every Q bit changes
+from one read to the next, and a read whose outputs cannot be timed fails the run. Each bit is timed
+at its last crossing before the sample, so a late decision is not hidden behind an early glitch,
+and no access time or split is printed when any read is wrong. The split is signed by the bit that
+the read must return.
 
-One planted fault is run by `signoff run`: N5's gate tied to VDD (`tests/faults/n5_gate_vdd.patch`),
-which must fail write0_time because the write of a '0' can then never complete.
+Two faults are planted, each a patch applied to a copy:
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| N5's gate tied to VDD, so a write-0 can never complete | `tests/faults/n5_gate_vdd.patch` | write0_nominal, one run at tt |
+| The top row of substrate ties dropped from the layout script | `tests/faults/missing_tie_row.patch` | drc of the array configuration |
 
 Everything not met or not yet built is listed in `signoff/pending`, which CI prints. The design
-review's findings and the tests that cover them are in `doc/design_review.rst`, and the failures met
-during design, with their causes and fixes, in `doc/design_notes.rst`.
+review's findings and the tests that cover them are in `doc/design_review.rst`, the failures met
+during design, with their causes and fixes, in `doc/design_notes.rst`, and the crossings in
+`doc/corner_crossings.rst`.
