@@ -18,7 +18,8 @@ Xbuffer_trim1 TRIM1 trim1_in vdd 0 sg13g2_buf_1
 Xbuffer_trim2 TRIM2 trim2_in vdd 0 sg13g2_buf_1
 Xbuffer_low LOW low_in vdd 0 sg13g2_buf_1
 
-* the rest of the macro on the control's lines: 14 columns and 15 row drivers
+* the rest of the macro on the control's lines, first estimated for 14 columns and 15 row drivers;
+* WLEN and RDEN now reach four group gates, so these are on the heavy side
 XcPREB PREB 0 cparasitic C=110f
 XcWLEN WLEN 0 cparasitic C=50f
 XcRDEN RDEN 0 cparasitic C=50f
@@ -27,9 +28,10 @@ XcRDEN RDEN 0 cparasitic C=50f
 * the group gate as in the decoder, row 3 of the group selected and its three other rows idle
 Xgroup vdd vdd LOW LOW vdd vdd WLEN RDEN LOW idle_wl0 idle_wl1 idle_wl2 WL idle_rwl0 idle_rwl1 idle_rwl2 RWL
 + idle_fb0 idle_fb1 idle_fb2 FB vdd 0 queltra_rowgroup
-XcWL WL 0 cparasitic C=16f
-XcRWL RWL 0 cparasitic C=16f
-XcFB FB 0 cparasitic C=16f
+* wire loads as extracted from the drawn array
+XcWL WL 0 cparasitic C=23.8f
+XcRWL RWL 0 cparasitic C=17.8f
+XcFB FB 0 cparasitic C=24.1f
 
 * column one reads a 1 and column zero a 0, checkerboard on the other rows
 XcellONE0 BLONE BLBONE WL RWL FB vdd 0 queltra_bitcell
@@ -48,8 +50,8 @@ XcellONE12 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
 XcellONE13 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
 XcellONE14 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
 XcellONE15 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
-XcBLONE BLONE 0 cparasitic C=12.8f
-XcBLBONE BLBONE 0 cparasitic C=12.8f
+XcBLONE BLONE 0 cparasitic C=23.7f
+XcBLBONE BLBONE 0 cparasitic C=23.2f
 XcolumnONE BLONE BLBONE PREB LOW LOW SAE LATCH QONE vdd 0 queltra_column
 XcQONE QONE 0 cparasitic C=10f
 XloadONE QONEB QONE vdd 0 sg13g2_inv_1
@@ -70,8 +72,8 @@ XcellZERO12 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
 XcellZERO13 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
 XcellZERO14 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
 XcellZERO15 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
-XcBLZERO BLZERO 0 cparasitic C=12.8f
-XcBLBZERO BLBZERO 0 cparasitic C=12.8f
+XcBLZERO BLZERO 0 cparasitic C=23.7f
+XcBLBZERO BLBZERO 0 cparasitic C=23.2f
 XcolumnZERO BLZERO BLBZERO PREB LOW LOW SAE LATCH QZERO vdd 0 queltra_column
 XcQZERO QZERO 0 cparasitic C=10f
 XloadZERO QZEROB QZERO vdd 0 sg13g2_inv_1

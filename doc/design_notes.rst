@@ -319,3 +319,15 @@ In the same run trimmed at ss_cold simulated every access but failed, because it
 the warning "singular matrix" at the operating point, which gmin stepping resolves, for a failed
 simulation. Warnings no longer count, while an aborted run, a timestep failure and ngspice's exit
 status still do.
+
+Replica on estimated wire loads beside an extracted array
+---------------------------------------------------------
+Once the macro simulated the extracted array, its data bitlines carried 23.2 to 23.7 fF of wire,
+while the replica column and the column benches still carried the 12.8 fF and 16 fF estimates. The
+replica then fired early against the data bitlines in the macro, and the column benches no longer
+showed the macro's split. Found in the last reading of the change, after the whole run on commit
+b4c23b2. The replica and the column benches now carry the extracted loads of a data column and
+row. Without mismatch, code 0 gives 210 to 285 mV and code 1 231 to 311 mV, and SAE falls 0.82 to
+1.69 ns after PREB (``signoff sim signoff/queltra.toml column column_split --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0``). The mismatch rows were not rerun before the change
+landed.

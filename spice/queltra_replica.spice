@@ -29,9 +29,10 @@ Xrep15 RBLB RWLREP VDD VSS queltra_repcell
 
 Xprecharge RBL RBLB PREB VSS VSS VDD VSS queltra_precharge
 
-* wire loads as a data column and row
-XcRBLB RBLB VSS cparasitic C=12.80f
-XcRBL RBL VSS cparasitic C=12.80f
-XcRWLREP RWLREP VSS cparasitic C=16.00f
-XcRRWL RRWL VSS cparasitic C=16.00f
+* wire loads of a data column and row as extracted from the drawn array, so the replica keeps
+* pace with the extracted data bitlines in the macro
+XcRBLB RBLB VSS cparasitic C=23.2f
+XcRBL RBL VSS cparasitic C=23.7f
+XcRWLREP RWLREP VSS cparasitic C=23.8f
+XcRRWL RRWL VSS cparasitic C=17.8f
 .ends queltra_replica

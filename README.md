@@ -110,6 +110,11 @@ therefore adds guard rather than setting the split. The energy row is missed at 
 attempts, and the leakage row (stretch) is out of reach with this cell, because the long,
 low-threshold N2, N3 and N4 leak most. Both stand in `signoff/pending` with their causes.
 
+After that run the replica column and the column benches were given the extracted wire loads of a
+data column and row in place of the 12.8 fF and 16 fF estimates (design notes). Without mismatch,
+code 0 then gives 210 to 285 mV at the five corners, against 249 to 362 mV before; the whole run
+has not been repeated on that change.
+
 The shortest bench of each block was also run at four crossings that the corners leave out
 (ss and ff at 1.08 V and 125 C, ss with best-case and ff with worst-case passives). Every block
 worked there, and the figures are in `doc/corner_crossings.rst`.
