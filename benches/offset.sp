@@ -26,16 +26,18 @@ xflop flopq 0 q vdd vdd 0 sg13g2_dfrbpq_1
 xcq q 0 cparasitic c=10f
 
 .control
-let low = -0.15
-let high = 0.15
-let reads = 14
+let low = -0.1
+let high = 0.1
+let reads = 12
 let index = 0
 let endsgood = 0
 let lowdecision = 0
 let highdecision = 0
 let failed = 0
 
-* bisection from both ends
+* bisection from both ends, over +-100 mV (more than ten sigma of the worst offset, 9.4 mV at
+* ff_hot); ten halvings leave 0.2 mV. Two sampled runs at tt moved by 12 uV against +-150 mV with
+* twelve halvings and a 5 ps step, and a 20 ps step moved one of them by a halving
 * near the trip point the amplifier can resolve after latch falls, so only the two end reads
 * are held to q and the inner reads are judged on the amplifier outputs
 while index lt reads
@@ -50,7 +52,7 @@ while index lt reads
   alter vsplitp dc = $&halfsplit
   alter vsplitn dc = -$&halfsplit
   set verdict = 2
-  tran 5p 1.7n
+  tran 10p 1.7n
 
   meas tran qheld find v(q) at=1.6n
   meas tran outlate find v(xsense.out) at=1.6n

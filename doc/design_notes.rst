@@ -331,3 +331,49 @@ row. Without mismatch, code 0 gives 210 to 285 mV and code 1 231 to 311 mV, and 
 1.69 ns after PREB (``signoff sim signoff/queltra.toml column column_split --corner
 tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0``). The mismatch rows were not rerun before the change
 landed.
+
+CI run time over its budget
+---------------------------
+The whole run on commit b4c23b2 took 371 core-minutes and 2,868 s on 8 cores, against a budget of
+200 core-minutes, and would not end within 120 minutes on 2 cores. Trimmed at five corners took
+206 core-minutes and the march 44, each 64-access macro run about 41 CPU-minutes. write1 took 43,
+offset 25, write0 15, column_split 15 and energy 12.5. That run already had the 64-access march,
+kit-inverter Q loads, write0 ending once its cell is written and the N5 fault on a one-run row
+(first attempt).
+
+Second attempt, the simulator's options, on the short bench at tt (four accesses in 70 ns, 4,433
+Newton iterations with the 0.1 ns step limit):
+
+========================================  ==========  =============================
+Change                                    Iterations  Read access (1.3753 ns before)
+========================================  ==========  =============================
+0.5 ns step limit                         3,678       1.3737 ns
+1 ns step limit                           3,628       1.3740 ns
+0.5 ns, reltol 2e-3                       3,597       not taken
+0.5 ns, chgtol 1e-13                      3,844       not taken
+0.1 ns, chgtol 1e-13                      3,902       1.4183 ns
+0.1 ns, method=gear                       5,228       not taken
+0.1 ns, abstol 1e-10, vntol 1e-5          4,338       not taken
+0.5 ns, gmin 1e-10 or itl4=6              3,638       1.3737 ns
+0.5 ns, schematic array                   3,799       not taken
+========================================  ==========  =============================
+
+With a longer step limit the time points fall (922 to 319) but the iterations stay near 3,600,
+so a macro run costs about 500 to 700 iterations an access, set by the switching in it, times
+4,400 transistors. The same deck took 36 s a clock cycle in the whole run, with eight runs at once,
+against 26 s with four, so the CPU time of a run on 8 busy cores is about 1.4 times that on a quiet
+machine. With the 0.5 ns limit the short bench read 2.062 ns against 2.031 ns at ss_cold, and the
+energy bench gave 3.390 pJ against 3.384 pJ at tt, but the march at tt stopped with "Timestep too
+small" at 219.7 ns, 0.3 ns before a falling clock edge, in the kit buffer that drives CLK
+(``signoff sim signoff/queltra.toml march --corner tt``), as the 0.2 ns limit had at 439.67 ns.
+``method=gear`` with the 0.5 ns limit took 4,568 iterations on the short bench, more than the
+trapezoidal rule with 0.1 ns, and moved read access by 32 ps. The macro decks keep the 0.1 ns
+limit.
+
+Third attempt, the cheaper benches. The offset bisection runs over +-100 mV in 12 reads with a
+10 ps step in place of +-150 mV in 14 reads with 5 ps, and two sampled runs at tt gave the same
+offsets within 12 uV in 40 % of the time. A 20 ps step moved one of them by a halving, and a 50 ps
+step moved the split of column_split by 10 to 15 mV, so neither was taken. write1 writes after one
+idle cycle in place of two and ends at 30 ns, with every figure the same within 20 fs at tt and
+17 % fewer iterations. write1's 0.2 ns step moved the wordline-to-FB gap by 38 ps, so write1 keeps
+0.1 ns.
