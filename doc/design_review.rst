@@ -106,7 +106,8 @@ on the pending list (``signoff/pending``).
      - A part that fails at every code cannot be told from one that passes at code 7.
      - ships a dead part
      - The engine gets separate outputs for no passing code and for a missing guard step.
-     - Trim-search engine (pending).
+     - Now: the engine's outcome tells rejected from unguarded, and trim_rtl's cases clean only at
+       code 7 and clean at no code hold them apart (logic_bench).
    * - S4
      - A fast replica can leave code 1 below 100 mV.
      - breaks the split after trim

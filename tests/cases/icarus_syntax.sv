@@ -1,0 +1,3 @@
+module icarus_syntax;
+  initial $display("no semicolon")
+endmodule

@@ -61,7 +61,7 @@ yet. Macro figures are at trim code 7, because the trim search is not built yet.
 | sa_offset | at most 15 mV, sigma | 9.41 mV | ff_hot, 30 samples | schematic | met |
 | leakage | at most 500 pA a bit | 91,071 pA | ff_hot | extracted array | missed (stretch) |
 | read_access_stretch | at most 4 ns | 2.02 ns | ss_cold | extracted array | met (stretch) |
-| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | not measured | | | pending, engine not built |
+| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | not in that run | | | see below |
 
 The figures at each corner:
 
@@ -115,6 +115,13 @@ data column and row in place of the 12.8 fF and 16 fF estimates (design notes). 
 code 0 then gives 210 to 285 mV at the five corners, against 249 to 362 mV before; the whole run
 has not been repeated on that change.
 
+The trim-search engine was added after that run, and its two benches were run once each with
+`signoff sim` at tt. trim_rtl gave no failure and no unknown output (logic_bench and logic_reset
+met), and trim_flow gave a setup slack of 1.79 ns, a hold slack of 0.126 ns and no route violation
+(logic_setup_slack, logic_hold_slack and logic_route met). The engine is described in
+`doc/trim_engine.rst`. trimmed does not call it yet, because the model that gives it each code's
+bit-error probability is not built.
+
 The shortest bench of each block was also run at four crossings that the corners leave out
 (ss and ff at 1.08 V and 125 C, ss with best-case and ff with worst-case passives). Every block
 worked there, and the figures are in `doc/corner_crossings.rst`.
@@ -124,8 +131,9 @@ worked there, and the figures are in `doc/corner_crossings.rst`.
 The project needs the `signoff` command, which judges every figure against the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
 failed only in items that stand in `signoff/pending`. It also needs ngspice, xschem, Magic, KLayout
-and the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (installed by
-`.ci/run`).
+and the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 12 or later (`iverilog` and `vvp`), Yosys,
+OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` for the trim-search engine, and Python 3
+with numpy, scipy and pytest (installed by `.ci/run`).
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
@@ -159,6 +167,7 @@ the kit's standard cells and is simulated at transistor level.
 | queltra_array | netlist/, layout/ | 256 cells in a ring of 68 dummies; netlist typed out by `scripts/array.py`, layout drawn by `layout/queltra_array.tcl` |
 | queltra_ctrl | spice/ | Enable latch and gated clock, input latches, run state and self-timed read and write sequences |
 | queltra_decoder | spice/ | Four groups of four row drivers, each group's enables gated by A3 and A2 |
+| queltra_trim | rtl/ | Trim-search engine in synthesisable SystemVerilog, described in `doc/trim_engine.rst` |
 | queltra_column, queltra_replica, queltra_core, queltra | spice/ | Column periphery, replica column of 16 firing cells with its own group gate, row driver and precharge, macro with a supply port for each block, and the macro top |
 
 A read raises WL and RWL of the addressed row together with the replica wordline. All 16 replica
@@ -241,6 +250,8 @@ write0 and leakage decks is tested against stand-in cells with a known answer
 | array_split | deck | extracted array, one row read (array configuration) | split_one_ps, split_zero_ps |
 | ctrl | deck | control, decoder and precharge, each on its own supply (`signoff sim`, no row) | sequence gaps, energy per read, write and idle cycle |
 | short | deck and read-back | macro, two writes and two reads (`signoff sim`, no row) | errors, reads_measured, read_access_ns |
+| trim_rtl | command | trim-search engine and a behavioural macro in Icarus, 75 searches | failures, unknown_outputs |
+| trim_flow | command | trim-search engine through the stock OpenROAD flow, slow and fast, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 
 The march writes the checkerboard ascending, then reads each word and overwrites it with its
 inverse ascending, then reads the inverse descending. Reads are ordered so that every Q bit changes
@@ -249,12 +260,13 @@ at its last crossing before the sample, so a late decision is not hidden behind 
 and no access time or split is printed when any read is wrong. The split is signed by the bit that
 the read must return.
 
-Two faults are planted, each a patch applied to a copy:
+Three faults are planted, each a patch applied to a copy:
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | N5's gate tied to VDD, so a write-0 can never complete | `tests/faults/n5_gate_vdd.patch` | write0_nominal, one run at tt |
 | The top row of substrate ties dropped from the layout script | `tests/faults/missing_tie_row.patch` | drc of the array configuration |
+| The trim-search engine keeps the first clean code without its guard step | `tests/faults/no_guard_step.patch` | logic_bench |
 
 Everything not met or not yet built is listed in `signoff/pending`, which CI prints. The design
 review's findings and the tests that cover them are in `doc/design_review.rst`, the failures met
