@@ -5,7 +5,7 @@ PYTHON ?= python3
 cells := $(wildcard cells/*.sch)
 netlists := $(patsubst cells/%.sch,build/netlist/%.spice,$(cells))
 
-.PHONY: all netlists stimulus array check-array layout picture test check typical crossings clean
+.PHONY: all netlists stimulus array check-array layout picture plots test check typical crossings clean
 
 all: netlists stimulus check-array layout
 
@@ -43,6 +43,13 @@ picture: doc/queltra_array.png
 
 doc/queltra_array.png: build/layout/queltra_array.gds scripts/picture.py
 	klayout -zz -r scripts/picture.py -rd gds=$< -rd png=$@
+
+# outside CI: the datasheet's plots from a whole sign-off run, this checkout's own unless RUN names another;
+# -zz has no font database, so klayout runs in -z on Qt's offscreen platform
+RUN ?= build/signoff/queltra
+
+plots:
+	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r scripts/plots.py -rd run=$(RUN) -rd doc=doc
 
 test: all
 	$(PYTHON) -m pytest -q tests

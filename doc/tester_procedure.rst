@@ -1,0 +1,125 @@
+Queltra tester procedure
+========================
+
+The sense-enable delay of every part is set once, on the tester, by the production trim. A search
+steps the code on TRIM[2:0] up from 0, writes and reads back the checkerboard and its inverse at
+each code, and keeps the first code with no error plus one guard step. The tester then passes the
+part with its code, passes it with a flag when no guard step was left, or rejects it. The code is
+found at one supply and temperature and is kept for the whole range in use.
+
+The search is made by the trim-search engine, which is not built yet. Its bench will run it in
+Icarus against a behavioural macro whose reads fail with the model's probability, and on the tester
+it runs the same sequence on the macro itself. This procedure is written at the macro's ports, so
+it holds whether the engine or the tester drives them.
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - VDD
+     - 1.2 V
+   * - Temperature
+     - 25 C
+   * - CLK, CEN, WEN, A[3:0] and D[15:0]
+     - As the benches apply them (Queltra datasheet, Timing as tested)
+   * - TRIM[2:0]
+     - Changed only while CEN is high, with at least one clock cycle with CEN high before the next
+       access
+   * - Read compare
+     - Each Q bit at half supply, 9 ns after the rising edge of CLK, where the benches sample it
+
+The benches hold TRIM[2:0] constant for a whole run, so a change of code during an access is not
+characterized, and the procedure changes it only between accesses. The trim compares data only and
+does not time the outputs.
+
+Test sequence
+-------------
+
+The sequence at each code is the one that the whole macro runs in its benches (``queltra/pattern.py``),
+64 accesses:
+
+#. Write the checkerboard to words 0 to 15 in ascending order. An even word holds 0x5555 and an odd
+   word 0xAAAA.
+#. For each word in ascending order, read it and expect its checkerboard word, then write the
+   inverse of that word to it.
+#. Read words 15 to 0 in descending order and expect the inverse.
+
+Every Q bit changes from one read to the next, so an output that keeps the previous read's value
+fails. A code passes when all 32 reads return the expected word.
+
+Production trim
+---------------
+
+#. Power the part at 1.2 V and 25 C with CEN high, and apply at least two clock cycles with CEN
+   high.
+#. Set TRIM[2:0] to 0.
+#. Run the test sequence.
+#. If every read was right, the current code is the first passing code. Go to step 6.
+#. If a read was wrong and the code is below 7, raise the code by one, apply one clock cycle with
+   CEN high, and go to step 3. If the code is 7, no code passed. Go to step 6.
+#. Decide the outcome from the table below, drive the kept code on TRIM[2:0], and log the first
+   passing code, the kept code and the outcome.
+
+The whole search takes at most 521 clock cycles (two idle cycles and 64 accesses at code 0, then
+one idle cycle and 64 accesses at each higher code), 5.21 us at the 10 ns clock.
+
+.. list-table:: Outcomes
+   :header-rows: 1
+   :widths: 20 18 22 40
+
+   * - Outcome
+     - First passing code
+     - Code kept
+     - Result
+   * - Trimmed
+     - 0 to 6
+     - First passing code + 1
+     - Pass
+   * - No guard step
+     - 7
+     - 7
+     - Pass, flagged
+   * - No passing code
+     - none
+     - none
+     - Reject
+
+A part that first passes at code 7 has no higher code for its guard step. It passes at code 7, and
+its flag is logged with its result, because it runs without the margin that the guard step gives
+every other part. A part on which no code passes is rejected. Its outcome is kept apart from the
+code-7 flag, so that a part that cannot be read is never taken for a slow one (Design review,
+finding S3).
+
+The kept code is not run again. The sense-enable delay rises with every code (the project's
+trim_step row asks for at least 10 ps a step), so the split at the kept code is at least that of
+the first passing code plus one step. In the column bench of the whole run on commit b4c23b2 one
+step added 18.1 to 35.9 ps of delay and 24 to 37 mV of split without mismatch over the five
+corners. The search can keep no code below 1, and code 1 must give at least 100 mV of split at
+mean - 3 sigma at every corner (project row split_code1).
+
+.. admonition:: Gap: trim-search engine interface
+
+   The engine's RTL is being written, and the names of its registers and pins are not fixed. This
+   procedure needs the following of it, to be filled in here from the RTL:
+
+   - the input that starts a search, and the engine's reset
+   - the output that marks the search as done
+   - the register that holds the kept code and drives TRIM[2:0], and how the code is held after
+     test
+   - the outputs of the two flags, no guard step and no passing code
+   - the first passing code, if the engine gives it, for the log
+
+Not yet shown
+-------------
+
+The procedure has not been run, in simulation or on a part, because the engine is not built. The
+engine's bench and its reset test in Icarus (rows logic_bench and logic_reset) are not measured.
+The replay bench, which keeps the code found at 1.2 V and 25 C and replays it at the ends of supply
+and temperature, is not built. Until it is, the hold of one code over the whole range rests on the
+split_code0 and split_code1 rows, which hold codes 0 and 1 at every corner with mismatch on the
+column, replica and timer.

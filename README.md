@@ -134,6 +134,7 @@ and the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy and pyt
 | `make typical` | The march bench at tt alone (64 accesses) | about 45 minutes on one core |
 | `make crossings` | The shortest bench of each block at the four crossings, not in CI | about 15 minutes |
 | `make picture` | `doc/queltra_array.png` from the drawn array, not in CI | seconds |
+| `make plots RUN=folder` | The datasheet's plots in `doc/` from the outputs of a whole sign-off run (this checkout's own by default), drawn with KLayout's Qt, not in CI | seconds |
 
 `make check` is the test command that CI runs. `.ci/run` prints the pending list first and its wall
 time and CPU time last. The run above took 2,868 s of wall time and 371 core-minutes on 8 cores,
@@ -259,4 +260,5 @@ Two faults are planted, each a patch applied to a copy:
 Everything not met or not yet built is listed in `signoff/pending`, which CI prints. The design
 review's findings and the tests that cover them are in `doc/design_review.rst`, the failures met
 during design, with their causes and fixes, in `doc/design_notes.rst`, and the crossings in
-`doc/corner_crossings.rst`.
+`doc/corner_crossings.rst`. The datasheet is `doc/datasheet.rst` and the production trim is
+`doc/tester_procedure.rst`.
