@@ -331,3 +331,142 @@ row. Without mismatch, code 0 gives 210 to 285 mV and code 1 231 to 311 mV, and 
 1.69 ns after PREB (``signoff sim signoff/queltra.toml column column_split --corner
 tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0``). The mismatch rows were not rerun before the change
 landed.
+
+Read and write error model
+--------------------------
+The model (``queltra/model.py``) predicts the failure of a read at each trim code from block runs
+made inside the bench that uses it, at that bench's corner. The runs are functions of
+``queltra/blocks.py``, so that trimmed can make the same runs at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Run
+     - Samples
+   * - Split against time, SAE time at each code
+     - ``benches/column.inc`` at codes 0 and 7 without mismatch, each run ended once SAE is up
+     - none
+   * - Spread of the split
+     - ``benches/column.inc`` at code 7, run to 0.1 ns past SAE at code 7
+     - seeds 1 to 8
+   * - Offset of the sense amplifier
+     - the deck and bisection of the offset bench
+     - seeds 1 to 6
+   * - Noise of the sense amplifier
+     - ``benches/sense_noise.sp``, .noise
+     - none
+   * - Write-0 inside the real pulse
+     - ``benches/write0_pulse.sp``, eight cells of one row writing 0 with the control of the write1
+       bench
+     - seed 1
+
+Times are taken from each run's own wordline at half swing, so the mismatch of the replica and the
+timer leaves the cell samples alone. Each column's split is fitted with a line over the window from
+SAE at code 0 to SAE at code 7, and SAE time with a line through codes 0 and 7. The column bench's
+eight codes lie within 0.4 ps of that line at tt. A bit fails with the probability of the column
+('1' or '0') that fails more often at that code, and a read of 16 bits fails if any bit does.
+
+Three choices need recording:
+
+- The offset is taken about zero, not about the sample mean. The amplifier is symmetric, so a
+  mean offset is a fault and must count against the split as much as the spread does. The planted
+  fault (MXNL at half width) gives -48.9 mV with no mismatch (offset bench deck at tt, scratch run),
+  while the spread about the mean of the model's six samples at tt only rises from 10.5 to
+  12.9 mV, under the 15 mV of sa_offset.
+- The fit does not see the amplifier's kickback. As SAE rises, the latch starts to pull its low
+  input through the closing pass gates, so the split at SAE's half swing in the code 0 run is
+  258.1 mV against 243.7 mV from the fit (5.6 %, fit_error_pct). The model gives the split that the
+  cell alone makes.
+- The noise term is an estimate. ngspice has no periodic noise analysis and its devices are silent
+  in transient, so the deck takes the differential noise on the latch nodes with SAE low, where
+  they track the bitlines, from .noise integrated from 1 kHz to 1 THz. That is the noise that SAE
+  samples. The latch's own noise while it regenerates is not in it. KLU refuses .noise in this
+  ngspice ("Noise simulation is not (yet) supported with 'option KLU'"), so the deck selects the
+  sparse solver after the options that every run shares, which gave the same result as a run
+  without klu. A stand-in amplifier whose latch nodes are the bitlines gives the kT/C of the two
+  30 fF loads within 3 % (``tests/test_blocks.py``).
+
+The figures below come from ``signoff sim signoff/queltra.toml model --corner tt`` and
+``--corner ss_cold``, on the schematic cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - SAE at code 0 after the wordline (ns)
+     - 0.310
+     - 0.423
+   * - SAE step (ps)
+     - 23.3
+     - 29.9
+   * - Split at code 0, code 1 and code 7 (mV)
+     - 243.7, 270.8, 433.0
+     - 267.8, 296.1, 466.1
+   * - Spread of the split at code 1, weaker column (mV)
+     - 4.2
+     - 25.2
+   * - Offset about zero, 6 samples (mV)
+     - 9.98
+     - 10.89
+   * - Noise (mV)
+     - 1.16
+     - 1.04
+   * - Read failure at code 1
+     - 9.3e-136
+     - 8.5e-87
+   * - Write pulse, least write-0 margin (ns)
+     - 3.43, 2.92
+     - 4.46, 3.49
+
+The '0' column has the wider spread (19 to 20 mV at tt against 4 mV for the '1' column), and from
+code 3 at tt it is the weaker column although its split is twice as large. The write-0 margin is
+373 sigma at tt, where the probability is below the smallest double, so the bench prints the margin
+in sigma in its place. With the planted fault the model's offset is 47.2 mV and the read failure at
+code 1 is 2.5e-8, which misses the 1e-12 row (``signoff sim`` of the model bench at tt on a patched
+copy).
+
+The replay bench runs the tester's search at 1.2 V and 25 C on the process and passives of each
+corner, with the same model from 4 cell and 4 offset samples, then reads both columns at the code
+found at 1.08 V and 1.32 V, each at -40 C and 125 C. Every corner gives code 1, because code 0
+already reads 512 bits without error in the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Split at code 1 (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - 1.08 V, -40 C
+     - 308.6
+     - 311.0
+     - 303.5
+     - 275.8
+     - 345.5
+   * - 1.08 V, 125 C
+     - 215.8
+     - 224.6
+     - 204.7
+     - 193.2
+     - 241.5
+   * - 1.32 V, -40 C
+     - 332.5
+     - 330.4
+     - 328.2
+     - 302.1
+     - 364.9
+   * - 1.32 V, 125 C
+     - 244.6
+     - 254.4
+     - 231.5
+     - 221.3
+     - 269.7
+
+No read was wrong (``signoff sim signoff/queltra.toml replay --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``,
+schematic cells, without mismatch at the ends). Each bench took one core: the model 112 s at tt and
+117 s at ss_cold, and the replay 79 to 85 s at each corner, about 7 core-minutes for the five.

@@ -1,0 +1,237 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.stats import norm
+
+CODES = tuple(range(8))
+BITS = 16
+WORDS = 16
+BACKGROUNDS = 2
+VALUES = ("one", "zero")
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _numbers(values, name, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise ModelError(f"{name}: {values.size} values, at least {least} needed")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{name}: value not finite")
+    return values
+
+
+def _code(code):
+    if code not in CODES:
+        raise ModelError(f"trim code {code!r} is not one of 0 to 7")
+    return code
+
+
+@dataclass(frozen=True)
+class Discharge:
+    """split(t) = (I_cell / C_BL) * (t - t_WL), with times in ns from the wordline's half swing."""
+
+    rate_mv_per_ns: float
+    start_ns: float
+
+    def split_mv(self, time_ns):
+        return self.rate_mv_per_ns * (time_ns - self.start_ns)
+
+
+def fit_discharge(time_ns, split_mv):
+    """Least-squares line through the split of one column against time."""
+    time_ns = _numbers(time_ns, "discharge time", least=3)
+    split_mv = _numbers(split_mv, "discharge split", least=3)
+    if time_ns.shape != split_mv.shape:
+        raise ModelError(f"discharge: {time_ns.size} times against {split_mv.size} splits")
+    if np.ptp(time_ns) <= 0:
+        raise ModelError("discharge: every point at one time")
+
+    rate, offset = np.polyfit(time_ns, split_mv, 1)
+    if rate <= 0:
+        raise ModelError(f"discharge: split falls with time ({rate:.3g} mV/ns), so it is not a read")
+    return Discharge(rate_mv_per_ns=float(rate), start_ns=float(-offset / rate))
+
+
+@dataclass(frozen=True)
+class Timer:
+    """t_SAE(code) = t_replica + code * t_step, in ns from the wordline's half swing."""
+
+    replica_ns: float
+    step_ns: float
+
+    def sense_ns(self, code):
+        return self.replica_ns + _code(code) * self.step_ns
+
+
+def timer_from_codes(sense_ns):
+    """The timer's line through the sense-enable times of two or more codes, {code: ns}."""
+    if len(sense_ns) < 2:
+        raise ModelError(f"timer: {len(sense_ns)} codes, at least 2 needed")
+    codes = np.array([_code(code) for code in sense_ns], dtype=float)
+    times = _numbers(list(sense_ns.values()), "sense-enable time", least=2)
+    step, replica = np.polyfit(codes, times, 1)
+    if step <= 0:
+        raise ModelError(f"timer: sense enable comes earlier with a higher code ({step * 1e3:.3g} ps a code)")
+    return Timer(replica_ns=float(replica), step_ns=float(step))
+
+
+def split_sigma_mv(samples, time_ns):
+    """Spread over cell mismatch of the split at one time, from each sample's own discharge line."""
+    if len(samples) < 2:
+        raise ModelError(f"split sigma: {len(samples)} samples, at least 2 needed")
+    return float(np.std([sample.split_mv(time_ns) for sample in samples], ddof=1))
+
+
+def offset_sigma_mv(offsets_mv):
+    """Offset spread of the sense amplifier, taken about zero.
+
+    The amplifier is symmetric, so a mean offset is a circuit fault and counts against the split
+    as much as the spread does.
+    """
+    offsets_mv = _numbers(offsets_mv, "offsets", least=2)
+    return float(np.sqrt(np.mean(offsets_mv ** 2)))
+
+
+def bit_failure(split_mv, sigma_split_mv, sigma_offset_mv, sigma_noise_mv):
+    """p_bit = Phi(-split / sqrt(sigma_split^2 + sigma_offset^2 + sigma_noise^2))."""
+    sigmas = _numbers([sigma_split_mv, sigma_offset_mv, sigma_noise_mv], "sigmas", least=3)
+    if np.any(sigmas < 0):
+        raise ModelError(f"sigmas must not be negative: {sigmas.tolist()}")
+    split_mv = _numbers([split_mv], "split")[0]
+    sigma = math.sqrt(float(np.sum(sigmas ** 2)))
+    if sigma == 0:
+        raise ModelError("the split has no spread at all")
+    return float(norm.cdf(-split_mv / sigma))
+
+
+def read_failure(p_bit, bits=BITS):
+    """P_read = 1 - (1 - p_bit)^bits, kept exact for small p_bit."""
+    if not 0 <= p_bit <= 1:
+        raise ModelError(f"bit failure probability {p_bit!r} is not a probability")
+    if bits < 1:
+        raise ModelError(f"{bits} bits read")
+    if p_bit == 1:
+        return 1.0
+    return float(-math.expm1(bits * math.log1p(-p_bit)))
+
+
+def write_failure(margins_ns, unfinished=0):
+    """Probability that a write-0 outlasts the wordline pulse.
+
+    margins_ns are the pulse left after each sampled cell's Q passed half supply. A sampled write
+    that never completed is a failure outright, so the result is at least its share of the samples.
+    """
+    if unfinished < 0:
+        raise ModelError(f"{unfinished} unfinished writes")
+    margins_ns = np.asarray(margins_ns, dtype=float)
+    total = margins_ns.size + unfinished
+    if total < 2:
+        raise ModelError(f"write: {total} samples, at least 2 needed")
+    if margins_ns.size < 2:
+        return unfinished / total
+    return max(float(norm.cdf(-write_margin_sigmas(margins_ns))), unfinished / total)
+
+
+def write_margin_sigmas(margins_ns):
+    """Mean pulse left after a write-0 over its spread."""
+    margins_ns = _numbers(margins_ns, "write margins", least=2)
+    sigma = float(np.std(margins_ns, ddof=1))
+    if sigma == 0:
+        raise ModelError("write margins have no spread at all")
+    return float(np.mean(margins_ns)) / sigma
+
+
+@dataclass(frozen=True)
+class Column:
+    """One read path: its nominal discharge and the discharges of its mismatch samples."""
+
+    nominal: Discharge
+    samples: tuple
+
+
+@dataclass(frozen=True)
+class Model:
+    timer: Timer
+    columns: dict  # 'one' and 'zero'
+    offset_sigma_mv: float
+    noise_mv: float
+    bits: int = BITS
+
+    def __post_init__(self):
+        if set(self.columns) != set(VALUES):
+            raise ModelError(f"model: columns {sorted(self.columns)}, not {list(VALUES)}")
+        for value in (self.offset_sigma_mv, self.noise_mv):
+            if not (math.isfinite(value) and value >= 0):
+                raise ModelError(f"model: sigma {value!r} is not a spread")
+
+    def split_mv(self, code, value):
+        return self.columns[value].nominal.split_mv(self.timer.sense_ns(code))
+
+    def split_sigma_mv(self, code, value):
+        return split_sigma_mv(self.columns[value].samples, self.timer.sense_ns(code))
+
+    def bit_failure(self, code, value):
+        return bit_failure(self.split_mv(code, value), self.split_sigma_mv(code, value),
+                           self.offset_sigma_mv, self.noise_mv)
+
+    def worst(self, code):
+        """The value whose read fails more often at this code."""
+        return max(VALUES, key=lambda value: self.bit_failure(code, value))
+
+    def read_failure(self, code):
+        return read_failure(self.bit_failure(code, self.worst(code)), self.bits)
+
+
+def build(sense_ns, nominal, samples, offsets_mv, noise_mv):
+    """The model from its block runs.
+
+    sense_ns: {code: SAE time} of the nominal column run
+    nominal: {'one': (time_ns, split_mv), 'zero': ...} of the nominal run, over the codes' window
+    samples: a list of such dicts, one for each cell mismatch sample
+    """
+    timer = timer_from_codes(sense_ns)
+    columns = {}
+    for value in VALUES:
+        try:
+            line = fit_discharge(*nominal[value])
+            lines = tuple(fit_discharge(*sample[value]) for sample in samples)
+        except KeyError:
+            raise ModelError(f"model: no '{value}' column in the column run")
+        columns[value] = Column(nominal=line, samples=lines)
+    return Model(timer=timer, columns=columns, offset_sigma_mv=offset_sigma_mv(offsets_mv),
+                 noise_mv=float(noise_mv))
+
+
+@dataclass(frozen=True)
+class Search:
+    code: int  # the code to keep, None when no code passed
+    passed: int  # first code with no error, None when none passed
+    errors: dict = field(default_factory=dict)  # errors at each code tried
+
+    @property
+    def case(self):
+        if self.passed is None:
+            return "none passed"
+        if self.passed == CODES[-1]:
+            return "no guard step"
+        return "passed"
+
+
+def search(model, seed, words=WORDS, backgrounds=BACKGROUNDS):
+    """The tester's search against a macro whose bits fail with the model's probability.
+
+    The code steps up from 0, each code reads the checkerboard and its inverse back, and the first
+    code with no error is kept with one guard step on top.
+    """
+    generator = np.random.default_rng(seed)
+    errors = {}
+    for code in CODES:
+        p_bit = model.bit_failure(code, model.worst(code))
+        errors[code] = int(np.count_nonzero(generator.random(words * backgrounds * model.bits) < p_bit))
+        if errors[code] == 0:
+            return Search(code=min(code + 1, CODES[-1]), passed=code, errors=errors)
+    return Search(code=None, passed=None, errors=errors)

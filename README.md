@@ -115,6 +115,12 @@ data column and row in place of the 12.8 fF and 16 fF estimates (design notes). 
 code 0 then gives 210 to 285 mV at the five corners, against 249 to 362 mV before; the whole run
 has not been repeated on that change.
 
+The read and write error model and its model and replay benches were also added after that run,
+and were run with `signoff sim` alone. At tt the model predicts 270.8 mV of split at code 1 and a
+read failure of 9.3e-136, and at every corner the replay finds code 1 at 1.2 V and 25 C and reads
+it without error at 1.08 and 1.32 V, -40 and 125 C, with at least 193.2 mV of split (sf_cold at
+1.08 V and 125 C). trimmed does not call the model yet, so model_split stays pending (design notes).
+
 The shortest bench of each block was also run at four crossings that the corners leave out
 (ss and ff at 1.08 V and 125 C, ss with best-case and ff with worst-case passives). Every block
 worked there, and the figures are in `doc/corner_crossings.rst`.
@@ -221,7 +227,7 @@ machine shared with other runs, about 36 s a clock cycle, and each 64-access mac
 `signoff/queltra.toml` includes a copy of the locked limits (`signoff/queltra.limits.toml`) and
 lists the leaf cells, the drawn array and the benches. Every bench is a plain ngspice deck, except
 trimmed, which writes and runs its own deck so that it can later hold the model and the trim
-search. Measurement code (`queltra/`) has unit tests under `tests/`, and the arithmetic inside the
+search, and model and replay, which make their block runs through `queltra/blocks.py`. Measurement code (`queltra/`) has unit tests under `tests/`, and the arithmetic inside the
 write0 and leakage decks is tested against stand-in cells with a known answer
 (`tests/cases/`).
 
@@ -241,6 +247,8 @@ write0 and leakage decks is tested against stand-in cells with a known answer
 | array_split | deck | extracted array, one row read (array configuration) | split_one_ps, split_zero_ps |
 | ctrl | deck | control, decoder and precharge, each on its own supply (`signoff sim`, no row) | sequence gaps, energy per read, write and idle cycle |
 | short | deck and read-back | macro, two writes and two reads (`signoff sim`, no row) | errors, reads_measured, read_access_ns |
+| model | command | column, replica and timer at codes 0 and 7, 8 cell and 6 offset samples, the sense amplifier in .noise, 8 write-0 cells with the control | split, its spread and read failure at each code (split_code1_mv, p_read_code1, ...), offset_sigma_mv, noise_mv, write-0 margin |
+| replay | command | the model at 1.2 V and 25 C on the corner's process, then both columns read at the code found at 1.08 and 1.32 V, -40 and 125 C | replay_code, split at each end, split_mv, errors |
 
 The march writes the checkerboard ascending, then reads each word and overwrites it with its
 inverse ascending, then reads the inverse descending. Reads are ordered so that every Q bit changes
@@ -249,12 +257,13 @@ at its last crossing before the sample, so a late decision is not hidden behind 
 and no access time or split is printed when any read is wrong. The split is signed by the bit that
 the read must return.
 
-Two faults are planted, each a patch applied to a copy:
+Three faults are planted, each a patch applied to a copy:
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | N5's gate tied to VDD, so a write-0 can never complete | `tests/faults/n5_gate_vdd.patch` | write0_nominal, one run at tt |
 | The top row of substrate ties dropped from the layout script | `tests/faults/missing_tie_row.patch` | drc of the array configuration |
+| The left NMOS of the sense amplifier's latch pair at half width, so the model's offset rises | `tests/faults/sense_half_latch_device.patch` | predicted_read_failure, one run of the model bench at tt |
 
 Everything not met or not yet built is listed in `signoff/pending`, which CI prints. The design
 review's findings and the tests that cover them are in `doc/design_review.rst`, the failures met
