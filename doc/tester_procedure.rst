@@ -7,10 +7,10 @@ each code, and keeps the first code with no error plus one guard step. The teste
 part with its code, passes it with a flag when no guard step was left, or rejects it. The code is
 found at one supply and temperature and is kept for the whole range in use.
 
-The search is made by the trim-search engine, which is not built yet. Its bench will run it in
-Icarus against a behavioural macro whose reads fail with the model's probability, and on the tester
-it runs the same sequence on the macro itself. This procedure is written at the macro's ports, so
-it holds whether the engine or the tester drives them.
+The search is made by the trim-search engine (Trim-search engine reference, module queltra_trim),
+which drives the macro's ports on the tester. Its bench runs it in Icarus against a behavioural
+macro whose reads fail with the model's probability. The sequence below is written at the macro's
+ports, so it holds whether the engine or the tester's own pattern drives them.
 
 Conditions
 ----------
@@ -31,7 +31,7 @@ Conditions
      - Changed only while CEN is high, with at least one clock cycle with CEN high before the next
        access
    * - Read compare
-     - Each Q bit at half supply, 9 ns after the rising edge of CLK, where the benches sample it
+     - Each Q bit at the next rising edge of CLK, 10 ns after the edge that started the read
 
 The benches hold TRIM[2:0] constant for a whole run, so a change of code during an access is not
 characterized, and the procedure changes it only between accesses. The trim compares data only and
@@ -55,18 +55,15 @@ fails. A code passes when all 32 reads return the expected word.
 Production trim
 ---------------
 
-#. Power the part at 1.2 V and 25 C with CEN high, and apply at least two clock cycles with CEN
-   high.
-#. Set TRIM[2:0] to 0.
-#. Run the test sequence.
-#. If every read was right, the current code is the first passing code. Go to step 6.
-#. If a read was wrong and the code is below 7, raise the code by one, apply one clock cycle with
-   CEN high, and go to step 3. If the code is 7, no code passed. Go to step 6.
-#. Decide the outcome from the table below, drive the kept code on TRIM[2:0], and log the first
-   passing code, the kept code and the outcome.
-
-The whole search takes at most 521 clock cycles (two idle cycles and 64 accesses at code 0, then
-one idle cycle and 64 accesses at each higher code), 5.21 us at the 10 ns clock.
+#. Power the part at 1.2 V and 25 C and run the 10 ns clock. Hold rst_n low for at least one
+   clock cycle, then release it. The engine then holds CEN and WEN high and TRIM at 7.
+#. Pulse start high for one rising edge of clk.
+#. The engine sets TRIM to 0 and runs the test sequence. If a read was wrong and the code is below
+   7, it raises the code by one and runs the sequence again.
+#. Wait for done, at most 530 clock cycles (5.3 us) after the edge that sampled start. A code takes
+   66 cycles, the 64 accesses and two in which the reads are judged.
+#. Read outcome[1:0] and code[2:0], and act on the table below. The engine keeps driving the kept
+   code on TRIM. Log the kept code and the outcome.
 
 .. list-table:: Outcomes
    :header-rows: 1
@@ -74,19 +71,19 @@ one idle cycle and 64 accesses at each higher code), 5.21 us at the 10 ns clock.
 
    * - Outcome
      - First passing code
-     - Code kept
+     - code[2:0]
      - Result
-   * - Trimmed
+   * - 0, guarded
      - 0 to 6
      - First passing code + 1
      - Pass
-   * - No guard step
+   * - 1, unguarded
      - 7
      - 7
      - Pass, flagged
-   * - No passing code
+   * - 2, rejected
      - none
-     - none
+     - 7, not used
      - Reject
 
 A part that first passes at code 7 has no higher code for its guard step. It passes at code 7, and
@@ -101,18 +98,6 @@ the first passing code plus one step. In the column bench of the whole run on co
 step added 18.1 to 35.9 ps of delay and 24 to 37 mV of split without mismatch over the five
 corners. The search can keep no code below 1, and code 1 must give at least 100 mV of split at
 mean - 3 sigma at every corner (project row split_code1).
-
-.. admonition:: Gap: trim-search engine interface
-
-   The engine's RTL is being written, and the names of its registers and pins are not fixed. This
-   procedure needs the following of it, to be filled in here from the RTL:
-
-   - the input that starts a search, and the engine's reset
-   - the output that marks the search as done
-   - the register that holds the kept code and drives TRIM[2:0], and how the code is held after
-     test
-   - the outputs of the two flags, no guard step and no passing code
-   - the first passing code, if the engine gives it, for the log
 
 Not yet shown
 -------------

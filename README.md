@@ -121,6 +121,11 @@ met), and trim_flow gave a setup slack of 1.79 ns, a hold slack of 0.126 ns and 
 (logic_setup_slack, logic_hold_slack and logic_route met). The engine is described in
 `doc/trim_engine.rst`. trimmed does not call it yet, because the model that gives it each code's
 bit-error probability is not built.
+The read and write error model and its model and replay benches were also added after that run,
+and were run with `signoff sim` alone. At tt the model predicts 270.8 mV of split at code 1 and a
+read failure of 9.3e-136, and at every corner the replay finds code 1 at 1.2 V and 25 C and reads
+it without error at 1.08 and 1.32 V, -40 and 125 C, with at least 193.2 mV of split (sf_cold at
+1.08 V and 125 C). trimmed does not call the model yet, so model_split stays pending (design notes).
 
 The shortest bench of each block was also run at four crossings that the corners leave out
 (ss and ff at 1.08 V and 125 C, ss with best-case and ff with worst-case passives). Every block
@@ -231,7 +236,7 @@ machine shared with other runs, about 36 s a clock cycle, and each 64-access mac
 `signoff/queltra.toml` includes a copy of the locked limits (`signoff/queltra.limits.toml`) and
 lists the leaf cells, the drawn array and the benches. Every bench is a plain ngspice deck, except
 trimmed, which writes and runs its own deck so that it can later hold the model and the trim
-search. Measurement code (`queltra/`) has unit tests under `tests/`, and the arithmetic inside the
+search, and model and replay, which make their block runs through `queltra/blocks.py`. Measurement code (`queltra/`) has unit tests under `tests/`, and the arithmetic inside the
 write0 and leakage decks is tested against stand-in cells with a known answer
 (`tests/cases/`).
 
@@ -253,6 +258,8 @@ write0 and leakage decks is tested against stand-in cells with a known answer
 | short | deck and read-back | macro, two writes and two reads (`signoff sim`, no row) | errors, reads_measured, read_access_ns |
 | trim_rtl | command | trim-search engine and a behavioural macro in Icarus, 75 searches | failures, unknown_outputs |
 | trim_flow | command | trim-search engine through the stock OpenROAD flow, slow and fast, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
+| model | command | column, replica and timer at codes 0 and 7, 8 cell and 6 offset samples, the sense amplifier in .noise, 8 write-0 cells with the control | split, its spread and read failure at each code (split_code1_mv, p_read_code1, ...), offset_sigma_mv, noise_mv, write-0 margin |
+| replay | command | the model at 1.2 V and 25 C on the corner's process, then both columns read at the code found at 1.08 and 1.32 V, -40 and 125 C | replay_code, split at each end, split_mv, errors |
 
 The march writes the checkerboard ascending, then reads each word and overwrites it with its
 inverse ascending, then reads the inverse descending. Reads are ordered so that every Q bit changes
@@ -268,6 +275,7 @@ Three faults are planted, each a patch applied to a copy:
 | N5's gate tied to VDD, so a write-0 can never complete | `tests/faults/n5_gate_vdd.patch` | write0_nominal, one run at tt |
 | The top row of substrate ties dropped from the layout script | `tests/faults/missing_tie_row.patch` | drc of the array configuration |
 | The trim-search engine keeps the first clean code without its guard step | `tests/faults/no_guard_step.patch` | logic_bench |
+| The left NMOS of the sense amplifier's latch pair at half width, so the model's offset rises | `tests/faults/sense_half_latch_device.patch` | predicted_read_failure, one run of the model bench at tt |
 
 Everything not met or not yet built is listed in `signoff/pending`, which CI prints. The design
 review's findings and the tests that cover them are in `doc/design_review.rst`, the failures met
