@@ -8,17 +8,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from queltra import pattern
+from queltra import blocks, engine, model, pattern
 from queltra.readback import measure_run
 from queltra.waveform import measure_pulses, measure_splits, probe_names, read_probes, shortest_pulse, smallest_split
 
-CODE = 7
+CELL_SEEDS = range(1, 9)
+OFFSET_SEEDS = range(1, 7)
+SEARCH_SEED = 1
 CELLS = ["queltra_bitcell", "queltra_rowdrv", "queltra_precharge", "queltra_sense", "queltra_repcell",
          "queltra_timer", "queltra_array"]
 FAILURE = re.compile(r"error|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
 PROBES = "probes.txt"
-NOTE = ("note: trim search not built, code fixed at 7; model_split_error_pct is not measured because the "
-        "split model is not built")
+NOTE = ("note: the model's noise term is an estimate from .noise, because ngspice devices are silent in "
+        "transient")
 
 
 class BenchError(Exception):
@@ -57,11 +59,12 @@ def check_inputs(header, netlist, stimulus, sequence):
         raise BenchError(f"{stimulus} does not match the {sequence} sequence, run make stimulus")
 
 
-def deck(header, netlist, stimulus, pdk_root, sequence):
+def deck(header, netlist, stimulus, pdk_root, sequence, code):
     stdcells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     clock_and_q = " ".join(["v(clk)"] + [f"v(q{bit})" for bit in range(pattern.BITS)])
     probes = " ".join(probe_names())
-    return f"""trimmed: whole macro at code {CODE}, {sequence} sequence at {pattern.PERIOD_NS:g} ns
+    bits = " ".join(f"trim{bit}={(code >> bit) & 1}" for bit in range(3))
+    return f"""trimmed: whole macro at code {code}, {sequence} sequence at {pattern.PERIOD_NS:g} ns
 .include {header}
 .include {netlist}
 .include {ROOT / 'spice/queltra.spice'}
@@ -69,7 +72,7 @@ def deck(header, netlist, stimulus, pdk_root, sequence):
 .include {stimulus}
 .include {ROOT / 'benches/macro.inc'}
 
-.param trim0=1 trim1=1 trim2=1
+.param {bits}
 .csparam stop={{stop_ns*1e-9}}
 .option acct
 
@@ -105,6 +108,30 @@ def simulate(run):
             raise BenchError(f"ngspice wrote no {name}, see {log}")
 
 
+def trim_search(run):
+    """The model from block runs at this corner, and the engine's search against it in Icarus."""
+    setup = blocks.Setup.from_environment()
+    column = blocks.column_run(setup)
+    samples = blocks.cell_samples(setup, column, CELL_SEEDS)
+    offsets = blocks.offset_samples(setup, OFFSET_SEEDS)
+    noise = blocks.noise_run(setup)
+    predicted = model.build(column.sense_ns, column.discharge_points(), samples, offsets, noise)
+
+    probabilities = [predicted.bit_failure(code, predicted.worst(code)) for code in model.CODES]
+    found = engine.search(probabilities, SEARCH_SEED, run / "search")
+    return predicted, probabilities, found
+
+
+def mean_splits(splits, accesses):
+    """Mean split at SAE over every bit read, for each value that the bit must return."""
+    values = {name: [] for name in model.VALUES}
+    for split in splits:
+        data = accesses[split.access].data
+        for column, value in enumerate(split.splits_mv):
+            values["one" if (data >> column) & 1 else "zero"].append(value)
+    return {name: sum(found) / len(found) for name, found in values.items() if found}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sequence", default="march", choices=sorted(pattern.SEQUENCES),
@@ -118,18 +145,27 @@ def main():
         header, netlist = Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve()
         check_inputs(header, netlist, stimulus, sequence)
 
+        predicted, probabilities, found = trim_search(run)
+        print(NOTE, file=sys.stderr)
+        for code, probability in enumerate(probabilities):
+            print(f"p_bit_code{code} = {probability:.4e}")
+        print(f"search: outcome {found.outcome}, wrong bits at each code tried {list(found.errors)}",
+              file=sys.stderr)
+        if found.outcome == "rejected":
+            raise BenchError("no code read back clean in the search, so the part is rejected")
+        code = found.code
+        print(f"trim_code = {code}")
+
         for stale in ("readback.txt", PROBES, "ngspice.log"):
             (run / stale).unlink(missing_ok=True)
         (run / "sequence.txt").write_text(sequence + "\n")
-        (run / "deck.sp").write_text(deck(header, netlist, stimulus, env["PDK_ROOT"], sequence))
+        (run / "deck.sp").write_text(deck(header, netlist, stimulus, env["PDK_ROOT"], sequence, code))
         simulate(run)
-    except (OSError, BenchError) as error:
+    except (OSError, BenchError, blocks.BlockError, model.ModelError, engine.EngineError, ValueError) as error:
         sys.exit(f"trimmed: {error}")
 
     vdd = env["SIGNOFF_VDD"]
     accesses = pattern.SEQUENCES[sequence]()
-    print(NOTE, file=sys.stderr)
-    print(f"trim_code = {CODE}")
     failures = []
 
     # each figure stands alone, so one failed measurement leaves the others printed
@@ -152,10 +188,20 @@ def main():
 
     if probes is not None and correct:
         try:
-            split, access, column = smallest_split(measure_splits(probes, accesses, vdd))
+            splits = measure_splits(probes, accesses, vdd)
+            split, access, column = smallest_split(splits)
             print(f"split_mv = {split:.2f}")
             print(f"smallest split at access {access}, column {column}", file=sys.stderr)
-        except ValueError as error:
+
+            # the model's split at SAE against the mean over every bit of that value, the larger error
+            measured = mean_splits(splits, accesses)
+            errors = {name: abs(predicted.split_mv(code, name) - value) / value * 100
+                      for name, value in measured.items()}
+            for name, value in measured.items():
+                print(f"split_{name}_mean_mv = {value:.2f}")
+                print(f"model_split_{name}_mv = {predicted.split_mv(code, name):.2f}")
+            print(f"model_split_error_pct = {max(errors.values()):.3f}")
+        except (ValueError, model.ModelError) as error:
             failures.append(f"split: {error}")
 
     if probes is not None:

@@ -99,12 +99,14 @@ step added 18.1 to 35.9 ps of delay and 24 to 37 mV of split without mismatch ov
 corners. The search can keep no code below 1, and code 1 must give at least 100 mV of split at
 mean - 3 sigma at every corner (project row split_code1).
 
-Not yet shown
--------------
+What has been run
+-----------------
 
-The procedure has not been run, in simulation or on a part, because the engine is not built. The
-engine's bench and its reset test in Icarus (rows logic_bench and logic_reset) are not measured.
-The replay bench, which keeps the code found at 1.2 V and 25 C and replays it at the ends of supply
-and temperature, is not built. Until it is, the hold of one code over the whole range rests on the
-split_code0 and split_code1 rows, which hold codes 0 and 1 at every corner with mismatch on the
-column, replica and timer.
+The engine has run this procedure in simulation only, never on a part. Its bench trim_rtl runs 75
+searches in Icarus against a behavioural macro and covers the three outcomes (rows logic_bench and
+logic_reset). At every corner the trimmed bench runs one search against a behavioural macro whose
+bits fail with the model's probability at that corner, and then reads the transistor macro, with
+its extracted array, at the code found. The replay bench keeps the code that the model's search
+finds at 1.2 V and 25 C and reads the column, timer and sense amplifiers of each process with it at
+1.08 and 1.32 V, -40 and 125 C. The engine has not driven the transistor macro itself, because a
+macro run of a whole search (up to 530 cycles) would cost about eight times a trimmed run.

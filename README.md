@@ -235,15 +235,15 @@ machine shared with other runs, about 36 s a clock cycle, and each 64-access mac
 
 `signoff/queltra.toml` includes a copy of the locked limits (`signoff/queltra.limits.toml`) and
 lists the leaf cells, the drawn array and the benches. Every bench is a plain ngspice deck, except
-trimmed, which writes and runs its own deck so that it can later hold the model and the trim
-search, and model and replay, which make their block runs through `queltra/blocks.py`. Measurement code (`queltra/`) has unit tests under `tests/`, and the arithmetic inside the
+trimmed, which makes the model's block runs, runs the trim-search engine against the model in Icarus and
+then writes and runs the macro's deck at the code found, and model and replay, which make their block runs through `queltra/blocks.py`. Measurement code (`queltra/`) has unit tests under `tests/`, and the arithmetic inside the
 write0 and leakage decks is tested against stand-in cells with a known answer
 (`tests/cases/`).
 
 | Bench | Form | Holds | Prints |
 |---|---|---|---|
 | march | deck and read-back | macro at code 7, tt, 64 accesses | errors, reads_measured, read_access_ns |
-| trimmed | command | macro at code 7, the same 64 accesses, every corner | errors, reads_measured, read_access_ns, split_mv, write_pulse_ns, trim_code |
+| trimmed | command | the model's block runs, the engine in Icarus against the model, then the macro at the code found, the same 64 accesses, every corner | p_bit at each code, trim_code, errors, reads_measured, read_access_ns, split_mv, model_split_error_pct, write_pulse_ns |
 | energy | deck and post | macro, 16 accesses of random data, half writes, every read checked | energy_pj, each block's share, energy_idle_pj |
 | cell | deck | one cell without mismatch | read currents and bumps, VM2, write-0 lift, N3's threshold, per-terminal leakage |
 | column | deck | a '1' and a '0' column with the replica, timer and a row group, codes 0 to 7 | SAE time and signed split at each code, trim_step_min_ps, SAE to Q, SAE restore |
@@ -255,7 +255,7 @@ write0 and leakage decks is tested against stand-in cells with a known answer
 | leakage | deck | extracted array idle, checkerboard | leakage_pa |
 | array_split | deck | extracted array, one row read (array configuration) | split_one_ps, split_zero_ps |
 | ctrl | deck | control, decoder and precharge, each on its own supply (`signoff sim`, no row) | sequence gaps, energy per read, write and idle cycle |
-| short | deck and read-back | macro, two writes and two reads (`signoff sim`, no row) | errors, reads_measured, read_access_ns |
+| short | deck and read-back | macro at code 7, two writes and two reads, ss_cold and fs_hot (row read_access_code7) | errors, reads_measured, read_access_ns |
 | trim_rtl | command | trim-search engine and a behavioural macro in Icarus, 75 searches | failures, unknown_outputs |
 | trim_flow | command | trim-search engine through the stock OpenROAD flow, slow and fast, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 | model | command | column, replica and timer at codes 0 and 7, 8 cell and 6 offset samples, the sense amplifier in .noise, 8 write-0 cells with the control | split, its spread and read failure at each code (split_code1_mv, p_read_code1, ...), offset_sigma_mv, noise_mv, write-0 margin |
