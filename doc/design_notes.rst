@@ -516,3 +516,17 @@ already reads 512 bits without error in the search.
 No read was wrong (``signoff sim signoff/queltra.toml replay --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``,
 schematic cells, without mismatch at the ends). Each bench took one core: the model 112 s at tt and
 117 s at ss_cold, and the replay 79 to 85 s at each corner, about 7 core-minutes for the five.
+
+Model split against the macro
+-----------------------------
+The first trimmed run with the search (``signoff sim signoff/queltra.toml trimmed --corner tt`` on
+commit 96b4d24) kept code 1 and read every word right, but the model's split at SAE was 24.0 %
+below the macro's, against the 15 % of model_split. Over the 32 reads the macro's mean split at
+SAE was 356 mV for a '1' and 643 mV for a '0', where the model gives 271 and 557 mV. Most of the
+difference is time. In the macro SAE crosses half supply 0.380 to 0.395 ns after the read's
+wordline (trimmed probes), while in the column run that the model is fitted to it does so
+0.333 ns after, and 54 ps at the model's 1.16 V/ns for a '1' is about 63 mV. The rest is the
+amplifier's kickback that the fitted line leaves out (about 14 mV, see the model's section). The
+column run carries the macro's extracted wire loads and 14 cells of row load, and the source of
+the 54 ps (the replica and timer slower in the macro, or its wordline faster) is not found yet.
+The row stays on the pending list with this figure.

@@ -100,8 +100,9 @@ on the pending list (``signoff/pending``).
    * - S2
      - Read access at code 7 is required at the slowest corner but never measured.
      - thins read_access
-     - Until the trim search exists, trimmed runs at code 7 at every corner.
-     - Now: trimmed at code 7.
+     - The short macro bench reads at code 7 at the two slowest corners, since trimmed reads at the
+       code that the search selects.
+     - Now: short bench row read_access_code7 at ss_cold and fs_hot.
    * - S3
      - A part that fails at every code cannot be told from one that passes at code 7.
      - ships a dead part
