@@ -1,28 +1,39 @@
 vdd vdd 0 {vdd}
 
 * Each code's run starts from .ic with the lines precharged, in place of an operating point that
-* took half of the run in gmin stepping. Precharge ends at 0.6 ns, both enables rise at 0.65 ns and
-* the read ends at 1.8 ns.
+* took half of the run in gmin stepping. Precharge ends at 0.6 ns, the enables rise about 0.1 ns
+* later through the control's gates, and the read ends at 1.8 ns.
 vpreb preb_in 0 pwl(0 0 0.6n 0 0.65n {vdd} 1.9n {vdd} 1.95n 0)
-vwlen wlen_in 0 pwl(0 0 0.65n 0 0.7n {vdd} 1.8n {vdd} 1.85n 0)
-vrden rden_in 0 pwl(0 0 0.65n 0 0.7n {vdd} 1.8n {vdd} 1.85n 0)
+vfire fire_in 0 pwl(0 0 0.65n 0 0.7n {vdd} 1.8n {vdd} 1.85n 0)
 vtrim0 trim0_in 0 dc 0
 vtrim1 trim1_in 0 dc 0
 vtrim2 trim2_in 0 dc 0
 vlow low_in 0 0
 Xbuffer_preb PREB preb_in vdd 0 sg13g2_buf_8
-Xbuffer_wlen WLEN wlen_in vdd 0 sg13g2_buf_4
-Xbuffer_rden RDEN rden_in vdd 0 sg13g2_buf_4
+Xbuffer_fire fire fire_in vdd 0 sg13g2_buf_1
 Xbuffer_trim0 TRIM0 trim0_in vdd 0 sg13g2_buf_1
 Xbuffer_trim1 TRIM1 trim1_in vdd 0 sg13g2_buf_1
 Xbuffer_trim2 TRIM2 trim2_in vdd 0 sg13g2_buf_1
 Xbuffer_low LOW low_in vdd 0 sg13g2_buf_1
 
-* the rest of the macro on the control's lines, first estimated for 14 columns and 15 row drivers;
-* WLEN and RDEN now reach four group gates, so these are on the heavy side
+* the rest of the macro on PREB, estimated for 14 columns
 XcPREB PREB 0 cparasitic C=110f
-XcWLEN WLEN 0 cparasitic C=50f
-XcRDEN RDEN 0 cparasitic C=50f
+
+* WLEN and RDEN from the control's own gates, which a bench buffer and a lumped load had made rise
+* together, so the data wordline no longer led the replica's as it does in the macro
+Xfire fireb fire vdd vdd 0 sg13g2_nand2_2
+Xwlen WLEN fireb vdd vdd vdd 0 sg13g2_nand3_1
+Xrden RDEN fireb vdd vdd 0 sg13g2_nand2_1
+
+* their other loads: the group gates of the three idle groups, and the control's gates on RDEN
+Xidlewlen1 idle_wlenb1 WLEN LOW vdd 0 sg13g2_nand2_1
+Xidlewlen2 idle_wlenb2 WLEN LOW vdd 0 sg13g2_nand2_1
+Xidlewlen3 idle_wlenb3 WLEN LOW vdd 0 sg13g2_nand2_1
+Xidlerden1 idle_rdenb1 RDEN LOW vdd 0 sg13g2_nand2_1
+Xidlerden2 idle_rdenb2 RDEN LOW vdd 0 sg13g2_nand2_1
+Xidlerden3 idle_rdenb3 RDEN LOW vdd 0 sg13g2_nand2_1
+Xrdend rdend RDEN vdd 0 sg13g2_dlygate4sd1_1
+Xrstb rstb LOW RDEN LOW vdd 0 sg13g2_a21oi_1
 
 * the data row that is read
 * the group gate as in the decoder, row 3 of the group selected and its three other rows idle
@@ -109,7 +120,7 @@ XcLATCH LATCH 0 cparasitic C=50f
 XcSAE SAE 0 cparasitic C=95f
 
 .ic v(blone)={vdd} v(blbone)={vdd} v(blzero)={vdd} v(blbzero)={vdd} v(rblb)={vdd} v(xreplica.rbl)={vdd}
-.ic v(preb)=0 v(wlen)=0 v(rden)=0 v(sae)=0 v(latch)=0 v(wl)=0 v(rwl)=0 v(fb)={vdd}
+.ic v(fire)=0 v(fireb)={vdd} v(preb)=0 v(wlen)=0 v(rden)=0 v(sae)=0 v(latch)=0 v(wl)=0 v(rwl)=0 v(fb)={vdd}
 
 * each output starts on the value it must not read
 .ic v(xcolumnone.xsense.lat)=0 v(xcolumnone.xsense.latb)={vdd} v(xcolumnzero.xsense.lat)={vdd} v(xcolumnzero.xsense.latb)=0

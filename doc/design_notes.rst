@@ -529,4 +529,14 @@ wordline (trimmed probes), while in the column run that the model is fitted to i
 amplifier's kickback that the fitted line leaves out (about 14 mV, see the model's section). The
 column run carries the macro's extracted wire loads and 14 cells of row load, and the source of
 the 54 ps (the replica and timer slower in the macro, or its wordline faster) is not found yet.
-The row stays on the pending list with this figure.
+
+The column run had WLEN and RDEN from bench buffers with 50 fF each, so both rose together and the
+data wordline and the replica's rose within 1 ps of each other. In the macro the control drives
+WLEN from a NAND3 and RDEN from a NAND2, RDEN carries the replica's gate and three more of the
+control's gates, and the ctrl bench at tt has the data wordline 26 ps ahead of the replica's. The
+column run now makes both enables with the control's own gates from one fire signal, with the idle
+groups' gate inputs and the control's gates on RDEN as loads. The data wordline then leads the
+replica's by 37 ps, and SAE comes 0.372 ns after the wordline at code 1 (column bench at tt). The
+model bench at tt then gives 312.8 mV for a '1' and 560.0 mV for a '0' at code 1, 12.2 % and
+12.9 % below the macro's means above, inside the 15 % of model_split. The column and column_split
+splits rise with it, by about 40 mV at code 0.
