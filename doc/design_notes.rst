@@ -377,6 +377,14 @@ step moved the split of column_split by 10 to 15 mV, so neither was taken. write
 idle cycle in place of two and ends at 30 ns, with every figure the same within 20 fs at tt and
 17 % fewer iterations. write1's 0.2 ns step moved the wordline-to-FB gap by 38 ps, so write1 keeps
 0.1 ns.
+
+The whole run on commit 0adca9e, which also holds the model, the trim search inside trimmed, the
+engine's two benches, the replay and the short bench's code-7 row, took 382.2 core-minutes and
+3,061 s on 8 cores. write1 fell from 43 to 38 core-minutes and offset from 25 to 12, while trimmed
+with its search took 216 (its block runs and search about 1.2 CPU-minutes a corner), the replay 8,
+the short bench 7, trim_flow 2.5 and the model 1.7. The six whole-macro runs are two thirds of the
+run, and each costs about 500 to 700 Newton iterations an access over 4,400 PSP transistors, 476
+of them in the dummy ring. The budget stays on the pending list after these three attempts.
 =======
 Read and write error model
 --------------------------
@@ -433,51 +441,54 @@ Three choices need recording:
   without klu. A stand-in amplifier whose latch nodes are the bitlines gives the kT/C of the two
   30 fF loads within 3 % (``tests/test_blocks.py``).
 
-The figures below come from ``signoff sim signoff/queltra.toml model --corner tt`` and
-``--corner ss_cold``, on the schematic cells.
+The figures below come from the model bench in the whole run on commit 0adca9e (tt), after the
+column run took the control's own enable gates (see the section on the model split below). The
+ss_cold column is from ``signoff sim signoff/queltra.toml model --corner ss_cold`` before that
+change, on commit b95157d, and its split and SAE times are earlier by about 40 mV and 40 ps.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_cold
+     - ss_cold, before the change
    * - SAE at code 0 after the wordline (ns)
-     - 0.310
+     - 0.349
      - 0.423
    * - SAE step (ps)
-     - 23.3
+     - 23.4
      - 29.9
    * - Split at code 0, code 1 and code 7 (mV)
-     - 243.7, 270.8, 433.0
+     - 285.7, 312.8, 475.1
      - 267.8, 296.1, 466.1
    * - Spread of the split at code 1, weaker column (mV)
-     - 4.2
+     - 20.3
      - 25.2
    * - Offset about zero, 6 samples (mV)
-     - 9.98
+     - 9.96
      - 10.89
    * - Noise (mV)
      - 1.16
      - 1.04
    * - Read failure at code 1
-     - 9.3e-136
+     - 2.0e-134
      - 8.5e-87
    * - Write pulse, least write-0 margin (ns)
      - 3.43, 2.92
      - 4.46, 3.49
 
-The '0' column has the wider spread (19 to 20 mV at tt against 4 mV for the '1' column), and from
-code 3 at tt it is the weaker column although its split is twice as large. The write-0 margin is
-373 sigma at tt, where the probability is below the smallest double, so the bench prints the margin
-in sigma in its place. With the planted fault the model's offset is 47.2 mV and the read failure at
-code 1 is 2.5e-8, which misses the 1e-12 row (``signoff sim`` of the model bench at tt on a patched
-copy).
+The '0' column has the wider spread (19 to 20 mV at tt against 4 mV for the '1' column on commit
+b95157d), so it can be the weaker column although its split is nearly twice as large. The write-0
+margin is 373 sigma at tt, where the probability is below the smallest double, so the bench
+prints the margin in sigma in its place. With the planted fault the model's offset was 47.2 mV and
+the read failure at code 1 2.5e-8, which misses the 1e-12 row (``signoff sim`` of the model bench
+at tt on a patched copy of commit b95157d), and the whole run on commit 0adca9e caught it again.
 
 The replay bench runs the tester's search at 1.2 V and 25 C on the process and passives of each
 corner, with the same model from 4 cell and 4 offset samples, then reads both columns at the code
 found at 1.08 V and 1.32 V, each at -40 C and 125 C. Every corner gives code 1, because code 0
-already reads 512 bits without error in the search.
+already reads 512 bits without error in the search. The splits below are from the whole run on
+commit 0adca9e.
 
 .. list-table::
    :header-rows: 1
@@ -489,33 +500,32 @@ already reads 512 bits without error in the search.
      - sf_cold
      - fs_hot
    * - 1.08 V, -40 C
-     - 308.6
-     - 311.0
-     - 303.5
-     - 275.8
-     - 345.5
+     - 363.4
+     - 366.3
+     - 354.4
+     - 321.1
+     - 409.5
    * - 1.08 V, 125 C
-     - 215.8
-     - 224.6
-     - 204.7
-     - 193.2
-     - 241.5
+     - 245.0
+     - 254.9
+     - 231.8
+     - 217.7
+     - 275.0
    * - 1.32 V, -40 C
-     - 332.5
-     - 330.4
-     - 328.2
-     - 302.1
-     - 364.9
+     - 388.2
+     - 383.5
+     - 379.6
+     - 348.3
+     - 424.6
    * - 1.32 V, 125 C
-     - 244.6
-     - 254.4
-     - 231.5
-     - 221.3
-     - 269.7
+     - 276.3
+     - 286.6
+     - 260.5
+     - 249.2
+     - 305.5
 
-No read was wrong (``signoff sim signoff/queltra.toml replay --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``,
-schematic cells, without mismatch at the ends). Each bench took one core: the model 112 s at tt and
-117 s at ss_cold, and the replay 79 to 85 s at each corner, about 7 core-minutes for the five.
+No read was wrong (schematic cells, without mismatch at the ends). In that run the model bench
+took 1.7 CPU-minutes at tt and the replay 8 for the five corners.
 
 Model split against the macro
 -----------------------------
@@ -539,4 +549,6 @@ groups' gate inputs and the control's gates on RDEN as loads. The data wordline 
 replica's by 37 ps, and SAE comes 0.372 ns after the wordline at code 1 (column bench at tt). The
 model bench at tt then gives 312.8 mV for a '1' and 560.0 mV for a '0' at code 1, 12.2 % and
 12.9 % below the macro's means above, inside the 15 % of model_split. The column and column_split
-splits rise with it, by about 40 mV at code 0.
+splits rise with it, by about 40 mV at code 0. The whole run on commit 0adca9e gave 12.893 % at tt
+(trimmed, code 1), and 14.0, 9.5, 8.1 and 17.5 % at ss_cold, ff_hot, sf_cold and fs_hot, where no
+row judges it.

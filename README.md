@@ -41,95 +41,97 @@ Its sense enable comes from a replica bitline whose delay is set by a 3-bit trim
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit b4c23b2. It ended
+The figures below come from one run of `.ci/run` on a clean clone of commit 0adca9e. It ended
 SIGNOFF PASS for the drawn array (`signoff/array.toml`) and SIGNOFF OPEN for the macro
-(`signoff/queltra.toml`), whose failed items all stand in `signoff/pending`, so the macro is not
-signed off. The 16 x 16 array is drawn and every macro bench simulates its extracted netlist
-(capacitance only). Every other block is simulated from its schematic, and the model is not built
-yet. Macro figures are at trim code 7, because the trim search is not built yet.
+(`signoff/queltra.toml`), whose only failed item, energy, stands in `signoff/pending`, so the macro
+is not signed off. The 16 x 16 array is drawn and every macro bench simulates its extracted netlist
+(capacitance only). Every other block is simulated from its schematic. trimmed finds the code at
+each corner with the model and the trim-search engine, and kept code 1 at every corner.
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | 0 errors | 0 errors, 32 of 32 reads | tt | extracted array | met |
 | function_corners | 0 errors | 0 errors, 32 of 32 reads | every corner | extracted array | met |
-| read_access | at most 5 ns | 2.02 ns | ss_cold | extracted array | met |
-| bitline_split | at least 100 mV | 348 mV | ff_hot | extracted array | met |
-| energy | at most 3 pJ | 3.36 pJ | tt | extracted array | missed after three attempts, pending |
-| model_split | at most 15 % | not measured |  | model | pending, model not built |
+| read_access | at most 5 ns | 1.85 ns | ss_cold | extracted array | met |
+| bitline_split | at least 100 mV | 256 mV | ff_hot | extracted array | met |
+| energy | at most 3 pJ | 3.38 pJ | tt | extracted array | missed after three attempts, pending |
+| model_split | at most 15 % | 12.9 % | tt | model against extracted array | met |
 | write0_time | at most 2 ns, mean + 3 sigma | 0.994 ns | ss_cold, 50 samples | schematic cell | met |
 | read_snm | at least 60 mV, mean - 3 sigma | 105 mV | ff_hot, 50 samples | schematic cell | met |
-| sa_offset | at most 15 mV, sigma | 9.41 mV | ff_hot, 30 samples | schematic | met |
+| sa_offset | at most 15 mV, sigma | 9.42 mV | ff_hot, 30 samples | schematic | met |
+| logic_bench | 0 failures | 0 | | RTL in Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | met |
+| logic_setup_slack | at least 0 ns | 1.79 ns | slow | routed engine | met |
+| logic_hold_slack | at least 0 ns | 0.126 ns | fast | routed engine | met |
+| logic_route | 0 violations | 0 | | routed engine | met |
 | leakage | at most 500 pA a bit | 91,071 pA | ff_hot | extracted array | missed (stretch) |
-| read_access_stretch | at most 4 ns | 2.02 ns | ss_cold | extracted array | met (stretch) |
-| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | not in that run | | | see below |
+| read_access_stretch | at most 4 ns | 1.85 ns | ss_cold | extracted array | met (stretch) |
 
 The figures at each corner:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Read access, code 7 (ns) | 1.37 | 2.02 | 1.05 | 1.57 | 1.82 |
-| Bitline split at SAE, code 7 (mV) | 473 | 525 | 348 | 413 | 399 |
-| Split at SAE, code 0, mean - 3 sigma (mV) | 282 | 311 | 222 | 272 | 238 |
-| Split at SAE, code 1, mean - 3 sigma (mV) | 313 | 342 | 246 | 296 | 267 |
+| Trim code kept by the search | 1 | 1 | 1 | 1 | 1 |
+| Read access at that code (ns) | 1.24 | 1.85 | 0.97 | 1.46 | 1.67 |
+| Bitline split at SAE at that code, smallest (mV) | 348 | 377 | 256 | 309 | 284 |
+| Model split against the macro's mean (%) | 12.9 | 14.0 | 9.5 | 8.1 | 17.5 |
+| Read access at code 7, short bench (ns) | | 2.03 | | | 1.86 |
+| Split at SAE, code 0, mean - 3 sigma (mV) | 271 | 303 | 215 | 265 | 226 |
+| Split at SAE, code 1, mean - 3 sigma (mV) | 295 | 325 | 236 | 283 | 249 |
+| Split at the replayed code, smallest over the four ends (mV) | 245 | 255 | 232 | 218 | 275 |
 | Write-0, mean + 3 sigma (ns) | 0.534 | 0.994 | 0.398 | 0.808 | 0.619 |
 | Read SNM, mean - 3 sigma (mV) | 210 | 236 | 105 | 230 | 126 |
-| Sense-amplifier offset sigma (mV) | 8.84 | 8.72 | 9.41 | 8.64 | 8.87 |
-| Write-1 pulse margin, mean - 3 sigma (ns) | 1.95 | 2.75 | 1.05 | 2.42 | 1.98 |
+| Sense-amplifier offset sigma (mV) | 8.83 | 8.72 | 9.42 | 8.65 | 8.87 |
+| Write-1 pulse margin, mean - 3 sigma (ns) | 1.95 | 2.75 | 1.06 | 2.42 | 1.98 |
 | Write pulse in the macro, shortest (ns) | 3.44 | 4.37 | 3.06 | 3.74 | 4.52 |
 | Read current of a '1' (uA) | 53.3 | 43.7 | 51.5 | 47.7 | 31.7 |
+
+model_split is judged at tt alone. At fs_hot the model reads 17.5 % below the macro for a '0'
+(476.6 against 577.4 mV), and that corner has not been looked into further.
 
 The project adds rows of its own, in the same run.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| write1_margin | at least 0.5 ns, mean - 3 sigma | 1.05 ns | ff_hot, 20 samples |
+| write1_margin | at least 0.5 ns, mean - 3 sigma | 1.06 ns | ff_hot, 20 samples |
 | write1_held | at least 0.9 | 0.995 | ff_hot, 20 samples |
-| write0_margin | at least 0.5 ns, mean - 3 sigma | 2.61 ns | ff_hot, 20 samples |
+| write0_margin | at least 0.5 ns, mean - 3 sigma | 2.62 ns | ff_hot, 20 samples |
 | write0_held | at least 0.9 | 1 | ff_hot, 20 samples |
 | write_pulse | at least 2.5 ns | 3.04 ns | ff_hot, 20 samples |
-| feedback_before_wordline | at least 0.2 ns | 0.387 ns | ff_hot, 20 samples |
+| feedback_before_wordline | at least 0.2 ns | 0.381 ns | ff_hot, 20 samples |
 | wordline_before_feedback | at least 0.1 ns | 0.426 ns | ff_hot, 20 samples |
 | wordline_before_driver | at least 0.1 ns | 0.279 ns | ff_hot, 20 samples |
 | feedback_before_precharge | at least 0.1 ns | 0.206 ns | ff_hot, 20 samples |
 | driver_before_precharge | at least 0.1 ns | 0.298 ns | ff_hot, 20 samples |
+| read_access_code7 | at most 5 ns | 2.03 ns | ss_cold |
 | read_current | at least 5 uA | 31.7 uA | fs_hot |
 | read_paths | at least 1 | 1.27 | ss_cold |
 | read_bump | at most 80 mV | 38.1 mV | ff_hot |
 | write0_nominal | at most 2 ns | 0.514 ns | tt |
-| split_code0 | at least 85 mV, mean - 3 sigma | 222 mV | ff_hot, 20 samples |
-| split_code1 | at least 100 mV, mean - 3 sigma | 246 mV | ff_hot, 20 samples |
-| trim_step | at least 10 ps | 18.1 ps | ff_hot |
+| split_code0 | at least 85 mV, mean - 3 sigma | 215 mV | ff_hot, 20 samples |
+| split_code1 | at least 100 mV, mean - 3 sigma | 236 mV | ff_hot, 20 samples |
+| trim_step | at least 10 ps | 18.4 ps | ff_hot |
+| predicted_split_code1 | at least 100 mV | 313 mV | tt |
+| predicted_read_failure | at most 1e-12 | 2.0e-134 | tt |
+| replay_split | at least 100 mV | 218 mV | sf_cold |
+| replay_errors | 0 | 0 | every corner |
 
-The energy bench gives, for each access at tt: control 1.32 pJ, columns 1.02 pJ, decoder 0.48 pJ,
-replica 0.24 pJ, timer 0.22 pJ and array 0.09 pJ, and 0.72 pJ for an idle cycle with CEN high.
+The energy bench gives, for each access at tt: control 1.32 pJ, columns 1.03 pJ, decoder 0.48 pJ,
+replica 0.26 pJ, timer 0.22 pJ and array 0.09 pJ, and 0.72 pJ for an idle cycle with CEN high.
 
 The split at sense enable is well above 100 mV at every code, because the cell's read current
 (31.7 to 53.3 uA through the three-stack, cell bench) drops a data bitline by 100 mV within 0.15 to
 0.24 ns of its wordline on the extracted array, and all 16 replica cells already fire. The trim
-therefore adds guard rather than setting the split. The energy row is missed at 3.36 pJ after three
-attempts, and the leakage row (stretch) is out of reach with this cell, because the long,
-low-threshold N2, N3 and N4 leak most. Both stand in `signoff/pending` with their causes.
-
-After that run the replica column and the column benches were given the extracted wire loads of a
-data column and row in place of the 12.8 fF and 16 fF estimates (design notes). Without mismatch,
-code 0 then gives 210 to 285 mV at the five corners, against 249 to 362 mV before; the whole run
-has not been repeated on that change.
-
-The trim-search engine was added after that run, and its two benches were run once each with
-`signoff sim` at tt. trim_rtl gave no failure and no unknown output (logic_bench and logic_reset
-met), and trim_flow gave a setup slack of 1.79 ns, a hold slack of 0.126 ns and no route violation
-(logic_setup_slack, logic_hold_slack and logic_route met). The engine is described in
-`doc/trim_engine.rst`. trimmed does not call it yet, because the model that gives it each code's
-bit-error probability is not built.
-The read and write error model and its model and replay benches were also added after that run,
-and were run with `signoff sim` alone. At tt the model predicts 270.8 mV of split at code 1 and a
-read failure of 9.3e-136, and at every corner the replay finds code 1 at 1.2 V and 25 C and reads
-it without error at 1.08 and 1.32 V, -40 and 125 C, with at least 193.2 mV of split (sf_cold at
-1.08 V and 125 C). trimmed does not call the model yet, so model_split stays pending (design notes).
+therefore adds guard rather than setting the split, and the search keeps code 1 (code 0 plus the
+guard step) everywhere. The energy row is missed at 3.38 pJ after three attempts, and the leakage
+row (stretch) is out of reach with this cell, because the long, low-threshold N2, N3 and N4 leak
+most. Both stand in `signoff/pending` with their causes.
 
 The shortest bench of each block was also run at four crossings that the corners leave out
 (ss and ff at 1.08 V and 125 C, ss with best-case and ff with worst-case passives). Every block
-worked there, and the figures are in `doc/corner_crossings.rst`.
+worked there, and the figures are in `doc/corner_crossings.rst`. The datasheet
+(`doc/datasheet.rst`) and the tester procedure (`doc/tester_procedure.rst`) describe the macro and
+its production trim.
 
 ## Tools
 
@@ -143,17 +145,18 @@ with numpy, scipy and pytest (installed by `.ci/run`).
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make all` | Netlists the cells, writes the stimulus, checks the generated array netlist and draws the array in Magic | about 1 minute |
-| `make check` | Everything above, the unit tests, then `signoff run` on `signoff/array.toml` and `signoff/queltra.toml` | 48 minutes, 371 core-minutes |
+| `make check` | Everything above, the unit tests, then `signoff run` on `signoff/array.toml` and `signoff/queltra.toml` | 51 minutes, 382 core-minutes |
 | `make typical` | The march bench at tt alone (64 accesses) | about 45 minutes on one core |
 | `make crossings` | The shortest bench of each block at the four crossings, not in CI | about 15 minutes |
 | `make picture` | `doc/queltra_array.png` from the drawn array, not in CI | seconds |
 | `make plots RUN=folder` | The datasheet's plots in `doc/` from the outputs of a whole sign-off run (this checkout's own by default), drawn with KLayout's Qt, not in CI | seconds |
 
 `make check` is the test command that CI runs. `.ci/run` prints the pending list first and its wall
-time and CPU time last. The run above took 2,868 s of wall time and 371 core-minutes on 8 cores,
+time and CPU time last. The run above took 3,061 s of wall time and 382.2 core-minutes on 8 cores,
 which is over the plan's budget of 200 core-minutes and would not end within 120 minutes on 2
-cores. The six whole-macro runs (trimmed at five corners and the march) take about 45 CPU-minutes
-each and dominate it. The budget stands in `signoff/pending`.
+cores. trimmed at five corners took about 216 CPU-minutes and the march 40, each 64-access macro
+run about 40 to 43, so the six whole-macro runs take two thirds of it. The budget stands in
+`signoff/pending`, and the attempts to cut it are in the design notes.
 
 ## Design
 
@@ -268,7 +271,7 @@ at its last crossing before the sample, so a late decision is not hidden behind 
 and no access time or split is printed when any read is wrong. The split is signed by the bit that
 the read must return.
 
-Three faults are planted, each a patch applied to a copy:
+Four faults are planted, each a patch applied to a copy, and the run above caught all four:
 
 | Fault | Patch | Must fail |
 |---|---|---|
