@@ -187,9 +187,8 @@ a failed step or a figure that cannot be read ends the bench with an error.
      - sg13g2_fill_1 and sg13g2_fill_2 only, without decap cells
 
 The macro has no Liberty view, so the Q and macro-input delays are the project's own budget. The
-0.5 ns hold on Q lies below the macro's fastest read access (1.05 ns at ff_hot and code 7, trimmed
-bench, whole run on commit b4c23b2), which codes below 7 shorten by seven trim steps at most, about
-0.26 ns at the largest step of 37 ps.
+0.5 ns hold on Q lies below the macro's fastest read access, 0.97 ns at ff_hot and code 1 (trimmed
+bench, whole run on commit 0adca9e), which code 0 shortens by one trim step, 18 ps at ff_hot.
 
 One run of ``signoff sim signoff/queltra.toml trim_flow --corner tt`` placed 217 cells besides fill and gave a
 setup slack of 1.79 ns (slow corner, the path from a falling-edge D register to its port), a hold
