@@ -10,9 +10,9 @@ The sense amplifiers are enabled from a replica bitline of 16 firing cells, and 
 TRIM[2:0] adds delay to that enable in steps. The code of each part is set by a production trim,
 described in the Queltra tester procedure.
 
-The macro is not signed off. Its last whole sign-off run ended SIGNOFF OPEN, the energy row is
-missed, and the model of read and write errors, the trim search and its engine are not built. Every
-figure that has not been measured is marked as not measured.
+The macro is not signed off. Its newest whole sign-off run, on commit 0adca9e, ended SIGNOFF
+OPEN because the energy row is missed. The leakage stretch row is also missed, and stretch rows
+gate nothing.
 
 Ports
 -----
@@ -98,14 +98,17 @@ drive every input.
    * - Load on each Q
      - 10 fF and one sg13g2_inv_1 (2.9 fF in the kit's typical Liberty)
    * - Clock to Q (read access)
-     - 1.05 to 2.02 ns over the corners at code 7, run b4c23b2 (Results)
+     - 0.970 to 1.85 ns over the corners at the code found (code 1), and 2.03 ns at code 7
+       (ss_cold), run on commit 0adca9e (Results)
 
 Read access is taken from CLK at the macro pin crossing half supply to the last crossing of a Q bit
 through half supply toward the level sampled 9 ns after the edge. The figure of a run is its
-slowest bit over all 32 reads, and no figure is given when any read is wrong.
+slowest bit over all its reads (32 in the trimmed bench, 2 in the short bench), and no figure is
+given when any read is wrong.
 
-The minimum clock period and the minimum setup and hold are not measured. The design notes
-(No 7 ns clock) give the reason that the benches keep a 10 ns clock.
+The minimum clock period and the minimum setup and hold have not been measured, and no timing arc
+has been characterized. The design notes (No 7 ns clock) give the reason that the benches keep a
+10 ns clock.
 
 Supply, temperature and corners
 -------------------------------
@@ -157,16 +160,11 @@ Results
 -------
 
 Every figure in this section comes from one whole sign-off run, ``.ci/run`` on a clean clone of
-commit b4c23b2, called run b4c23b2 below. It ended SIGNOFF PASS for the drawn array and SIGNOFF
-OPEN for the macro. No simulation was run for this document. The figures were read from that run's
-stored outputs, and the plots were drawn from them by ``scripts/plots.py`` (``make plots
-RUN=folder``), which prints every figure that it draws.
-
-In run b4c23b2 the replica column carried estimated wire loads (12.8 fF on its bitline and 16 fF on
-its wordline) while the data columns carried the extracted array's (23.2 to 23.7 fF a bitline), so
-the replica fired early against the data bitlines. Later commits gave the replica column and the
-column benches the extracted loads of a data column and row. The macro, column and split figures
-below are therefore replaced from the next whole run.
+commit 0adca9e, called the run on commit 0adca9e below. It ended SIGNOFF PASS for the drawn array
+and SIGNOFF OPEN for the macro. No simulation was run for this document. The figures were read from
+that run's stored outputs (``spec/table.md``, ``spec/values.csv`` and each bench's logs), and the
+plots were drawn from them by ``scripts/plots.py`` (``make plots RUN=folder``), which prints every
+figure that it draws.
 
 The source of each figure is given as follows.
 
@@ -180,14 +178,24 @@ The source of each figure is given as follows.
      - The whole macro, with its 16 x 16 array extracted from the drawn layout (capacitance only)
        and every other block simulated from its schematic
    * - schematic
-     - The block's schematic with estimated wire loads
+     - The block's schematic with the wire loads that its bench gives it (the column benches
+       carry the extracted loads of a data column and row)
    * - model
-     - The Python model of read and write errors, which is not built
+     - The Python model of read and write errors (``queltra/model.py``), fitted to schematic block
+       runs made by the bench at its own corner
+   * - RTL
+     - The trim-search engine (``rtl/queltra_trim.sv``) in Icarus against a behavioural macro
+   * - routed engine
+     - The engine through the kit's stock OpenROAD flow, timed at the kit's slow and fast Liberty
+       corners with a 5 % derate
 
-The macro figures are at trim code 7, because the trim search is not built. Code 7 gives the
-longest sense-enable delay of the eight codes.
+The trimmed bench first runs the model's block runs at its corner and the engine's search against a
+behavioural macro whose bits fail with the model's probability. It then simulates the macro with
+the extracted array at the code found. That code was 1 at every corner, so the macro figures after
+trim are at code 1. The march, energy and short benches hold code 7, the longest sense-enable
+delay.
 
-.. list-table:: Rows of the specification, run b4c23b2
+.. list-table:: Rows of the specification, run on commit 0adca9e
    :header-rows: 1
    :widths: 18 20 20 14 16 12
 
@@ -202,37 +210,37 @@ longest sense-enable delay of the eight codes.
      - 0 errors, 32 of 32 reads
      - tt
      - extracted array (march)
-     - met
+     - met at code 7
    * - function_corners
      - 0 errors
      - 0 errors, 32 of 32 reads at each corner
      - every corner
      - extracted array (trimmed)
-     - met at code 7
+     - met at code 1
    * - read_access
      - at most 5 ns after trim
-     - 2.02 ns
+     - 1.85 ns
      - ss_cold
      - extracted array (trimmed)
-     - met at code 7
+     - met at code 1
    * - bitline_split
      - at least 100 mV after trim
-     - 348 mV
+     - 256 mV
      - ff_hot
      - extracted array (trimmed)
-     - met at code 7
+     - met at code 1
    * - energy
      - at most 3 pJ at tt
-     - 3.36 pJ
+     - 3.38 pJ
      - tt
      - extracted array (energy)
-     - missed
+     - missed at code 7
    * - model_split
      - within 15 % at tt
-     - not measured
-     -
-     - model
-     - model not built
+     - 12.9 %
+     - tt
+     - model against extracted array (trimmed)
+     - met at code 1
    * - write0_time
      - at most 2 ns, mean + 3 sigma
      - 0.994 ns
@@ -247,9 +255,39 @@ longest sense-enable delay of the eight codes.
      - met
    * - sa_offset
      - at most 15 mV, sigma
-     - 9.41 mV
+     - 9.42 mV
      - ff_hot, 30 samples
      - schematic (offset)
+     - met
+   * - logic_bench
+     - 0 failures
+     - 0 failures in 75 searches
+     - no corner
+     - RTL (trim_rtl)
+     - met
+   * - logic_reset
+     - 0 unknown outputs after reset
+     - 0
+     - no corner
+     - RTL (trim_rtl)
+     - met
+   * - logic_setup_slack
+     - at least 0 ns
+     - 1.79 ns
+     - slow and fast
+     - routed engine (trim_flow)
+     - met
+   * - logic_hold_slack
+     - at least 0 ns
+     - 0.126 ns
+     - slow and fast
+     - routed engine (trim_flow)
+     - met
+   * - logic_route
+     - 0 router violations
+     - 0
+     - no corner
+     - routed engine (trim_flow)
      - met
    * - leakage (stretch)
      - at most 500 pA a bit at ff_hot
@@ -259,17 +297,76 @@ longest sense-enable delay of the eight codes.
      - missed
    * - read_access_stretch
      - at most 4 ns after trim
-     - 2.02 ns
+     - 1.85 ns
      - ss_cold
      - extracted array (trimmed)
-     - met at code 7
+     - met at code 1
 
-The rows of the trim-search engine (logic_bench, logic_reset, logic_setup_slack,
-logic_hold_slack and logic_route) are not measured, because the engine is not built. The energy
-row stays missed after three recorded attempts. The leakage stretch row cannot be met with this
-cell, because its long, low-threshold N2, N3 and N4 leak most. Both causes are in the design notes.
+The energy row stays missed after three recorded attempts (design notes, Energy per access,
+second and third attempts), and it was measured at code 7 only. The leakage stretch row cannot be
+met with this cell, because its long, low-threshold N2, N3 and N4 leak most (Design review,
+finding F4).
 
-.. list-table:: Figures at each corner, run b4c23b2
+The model_split figure is the larger of the model's differences from the macro's mean split over the 32
+reads, for the '1' column (12.2 %) and the '0' column (12.9 %).
+
+The project adds rows of its own to those of the specification. Those on the read path and the
+trim are listed below. The other project rows, on the read currents and bump of the cell and on the
+order of the edges in a write, were met at every corner.
+
+.. list-table:: Project rows of the read path and trim, run on commit 0adca9e
+   :header-rows: 1
+   :widths: 24 20 16 18 22
+
+   * - Row
+     - Limit
+     - Result
+     - Worst corner
+     - Source (bench)
+   * - read_access_code7
+     - at most 5 ns
+     - 2.03 ns
+     - ss_cold (run at ss_cold and fs_hot)
+     - extracted array (short)
+   * - split_code0
+     - at least 85 mV, mean - 3 sigma
+     - 215 mV
+     - ff_hot, 20 samples
+     - schematic (column_split)
+   * - split_code1
+     - at least 100 mV, mean - 3 sigma
+     - 236 mV
+     - ff_hot, 20 samples
+     - schematic (column_split)
+   * - trim_step
+     - at least 10 ps
+     - 18.4 ps
+     - ff_hot
+     - schematic (column)
+   * - predicted_split_code1
+     - at least 100 mV
+     - 313 mV
+     - tt
+     - model (model)
+   * - predicted_read_failure
+     - at most 1e-12 a 16-bit read, code 1
+     - 1.95e-134
+     - tt
+     - model (model)
+   * - replay_split
+     - at least 100 mV
+     - 218 mV
+     - sf_cold, 1.08 V, 125 C
+     - schematic (replay)
+   * - replay_errors
+     - 0 wrong outputs
+     - 0
+     - every corner
+     - schematic (replay)
+
+Every row in the two tables above was met except energy and the leakage stretch row.
+
+.. list-table:: Figures at each corner, run on commit 0adca9e
    :header-rows: 1
    :widths: 30 22 10 10 10 10 10
 
@@ -280,20 +377,48 @@ cell, because its long, low-threshold N2, N3 and N4 leak most. Both causes are i
      - ff_hot
      - sf_cold
      - fs_hot
-   * - Read access, code 7 (ns)
+   * - Trim code found
+     - trimmed, model and RTL
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Read access, code 1 (ns)
      - trimmed, extracted array
-     - 1.37
-     - 2.02
-     - 1.05
-     - 1.57
-     - 1.82
-   * - Split at SAE, code 7, smallest of all reads (mV)
+     - 1.24
+     - 1.85
+     - 0.970
+     - 1.46
+     - 1.67
+   * - Split at SAE, code 1, smallest of all reads (mV)
      - trimmed, extracted array
-     - 473
-     - 525
      - 348
-     - 413
-     - 399
+     - 377
+     - 256
+     - 309
+     - 284
+   * - Model split below the macro's mean, larger of '1' and '0' (%)
+     - trimmed, model
+     - 12.9
+     - 14.0
+     - 9.5
+     - 8.1
+     - 17.5
+   * - Probability that a bit fails, code 1
+     - trimmed, model
+     - 1.2e-135
+     - 1.6e-71
+     - 2.0e-158
+     - 3.6e-74
+     - 1.8e-136
+   * - Read access, code 7 (ns)
+     - march at tt, short, extracted array
+     - 1.40
+     - 2.03
+     - not run
+     - not run
+     - 1.86
    * - Write pulse, shortest of all writes (ns)
      - trimmed, extracted array
      - 3.44
@@ -303,39 +428,39 @@ cell, because its long, low-threshold N2, N3 and N4 leak most. Both causes are i
      - 4.52
    * - Split at SAE, code 0, mean - 3 sigma of 20 samples (mV)
      - column_split, schematic
-     - 282
-     - 311
-     - 222
-     - 272
-     - 238
+     - 271
+     - 303
+     - 215
+     - 265
+     - 226
    * - Split at SAE, code 1, mean - 3 sigma of 20 samples (mV)
      - column_split, schematic
-     - 313
-     - 342
-     - 246
-     - 296
-     - 267
+     - 295
+     - 325
+     - 236
+     - 283
+     - 249
    * - Wordline to SAE, code 0 (ns)
      - column, schematic
-     - 0.293
-     - 0.400
-     - 0.252
-     - 0.318
-     - 0.419
+     - 0.349
+     - 0.485
+     - 0.296
+     - 0.380
+     - 0.495
    * - SAE delay step a code (ps)
      - column, schematic
-     - 22.2 to 23.4
-     - 28.2 to 30.6
-     - 18.1 to 18.9
-     - 19.0 to 20.0
-     - 34.1 to 35.9
+     - 23.0 to 23.7
+     - 28.9 to 30.6
+     - 18.4 to 19.4
+     - 19.5 to 20.2
+     - 34.7 to 36.8
    * - SAE to Q, code 1 (ns)
      - column, schematic
-     - 0.364
+     - 0.363
      - 0.607
      - 0.264
-     - 0.476
-     - 0.467
+     - 0.478
+     - 0.466
    * - Write-0 time, mean + 3 sigma of 50 samples (ns)
      - write0, schematic cell
      - 0.534
@@ -347,7 +472,7 @@ cell, because its long, low-threshold N2, N3 and N4 leak most. Both causes are i
      - write1, schematic cell
      - 1.95
      - 2.75
-     - 1.05
+     - 1.06
      - 2.42
      - 1.98
    * - Read SNM, mean - 3 sigma of 50 samples (mV)
@@ -359,10 +484,10 @@ cell, because its long, low-threshold N2, N3 and N4 leak most. Both causes are i
      - 126
    * - Sense-amplifier offset sigma, 30 samples (mV)
      - offset, schematic
-     - 8.84
-     - 8.72
-     - 9.41
-     - 8.64
+     - 8.83
+     - 8.71
+     - 9.42
+     - 8.65
      - 8.87
    * - Read current of a '1' (uA)
      - cell, schematic cell
@@ -372,7 +497,10 @@ cell, because its long, low-threshold N2, N3 and N4 leak most. Both causes are i
      - 47.7
      - 31.7
 
-.. list-table:: Energy at tt, run b4c23b2 (energy bench, extracted array)
+The model_split row is set at tt only. At fs_hot the model's '0' split is 17.5 % below the macro's mean,
+outside the 15 % that the row allows at tt, while its '1' split is 8.5 % below.
+
+.. list-table:: Energy at tt and code 7, run on commit 0adca9e (energy bench, extracted array)
    :header-rows: 1
 
    * - Block
@@ -380,61 +508,63 @@ cell, because its long, low-threshold N2, N3 and N4 leak most. Both causes are i
    * - Control
      - 1.32
    * - Columns
-     - 1.02
+     - 1.03
    * - Decoder
      - 0.478
    * - Replica
-     - 0.238
+     - 0.255
    * - Timer
-     - 0.215
+     - 0.218
    * - Array
      - 0.0886
    * - Total, half writes and half reads of random data
-     - 3.36
+     - 3.38
    * - Idle cycle with CEN high
      - 0.718
 
 .. figure:: read_access.png
 
-   Read access at code 7 at each corner (trimmed bench, extracted array). The bar is the bench's
-   figure, and each dot is the slowest bit of one of the 32 reads, timed from the stored Q
-   waveforms by the project's read-back code. Drawn by ``scripts/plots.py`` from run b4c23b2.
+   Read access at the code found (code 1) at each corner (trimmed bench, extracted array). The bar
+   is the bench's figure, and each dot is the slowest bit of one of the 32 reads, timed from the
+   stored Q waveforms by the project's read-back code. Drawn by ``scripts/plots.py`` from the run
+   on commit 0adca9e.
 
 .. figure:: split_by_code.png
 
    Split at SAE against the delay from wordline to SAE, codes 0 to 7 from left to right, without
-   mismatch (column bench, schematic column with its replica, timer and row group, estimated wire
-   loads in this run). Each point is the smaller split of a column reading '1' and one reading
-   '0'. The bench prints only the SAE time and the split of each code and keeps no waveform, so the
-   plot has one point a code. Drawn by ``scripts/plots.py`` from run b4c23b2.
+   mismatch (column bench, schematic column with its replica, timer and row group on the extracted
+   loads of a data column and row). Each point is the smaller split of a column reading '1' and
+   one reading '0'. The bench prints only the SAE time and the split of each code and keeps no
+   waveform, so the plot has one point a code. Drawn by ``scripts/plots.py`` from the run on
+   commit 0adca9e.
 
 .. figure:: write0_time.png
 
    Write-0 time with BLB held high at each corner, 50 mismatch samples each (write0 bench,
    schematic cell on a full bitline with its row and write drivers). The black bar and its label
    give mean + 3 sigma. A sample whose write never completes would be counted as not written. Drawn
-   by ``scripts/plots.py`` from run b4c23b2.
+   by ``scripts/plots.py`` from the run on commit 0adca9e.
 
 .. figure:: read_butterfly.png
 
    Read butterfly of the schematic cell with both wordlines on and the bitlines at VDD (snm bench),
    50 mismatch samples at tt and at ff_hot, the corner with the smallest margin. Blue is QB with Q
    forced, red is Q with QB forced, and the sample with the smallest margin is drawn bold. Drawn by
-   ``scripts/plots.py`` from run b4c23b2.
+   ``scripts/plots.py`` from the run on commit 0adca9e.
 
 .. figure:: energy_by_block.png
 
-   Energy an access at tt by block, from each block's own supply source, and the energy of an idle
-   cycle (energy bench, extracted array, 16 accesses of random data, half writes, every read
-   checked). Drawn by ``scripts/plots.py`` from run b4c23b2.
+   Energy an access at tt and code 7 by block, from each block's own supply source, and the energy
+   of an idle cycle (energy bench, extracted array, 16 accesses of random data, half writes, every
+   read checked). Drawn by ``scripts/plots.py`` from the run on commit 0adca9e.
 
 Trim code
 ---------
 
 TRIM[2:0] is a binary code. The timer decodes it into a thermometer code that switches one 24 fF
 MIM step onto the detector's node for each count, so code 7 switches all seven steps and the delay
-rises with every code. In run b4c23b2 the smallest step was 18.1 ps (ff_hot), against the project's
-trim_step row of at least 10 ps, and the largest 35.9 ps (fs_hot).
+rises with every code. In the run on commit 0adca9e the smallest step was 18.4 ps (ff_hot), against
+the project's trim_step row of at least 10 ps, and the largest 36.8 ps (fs_hot).
 
 The code of each part is chosen on the tester by the production trim (Queltra tester procedure).
 It steps the code up from 0 at 1.2 V and 25 C, writes and reads back the checkerboard and its
@@ -443,28 +573,120 @@ leaves test with a code from 1 to 7, or at code 7 flagged without a guard step, 
 Code 1, the lowest code that the search can keep, must give at least 100 mV at mean - 3 sigma at
 every corner (project row split_code1), and code 0 at least 85 mV (split_code0).
 
-In run b4c23b2 code 0 alone gave at least 222 mV at mean - 3 sigma at every corner, over twice the
-100 mV of the bitline_split row, so the trim adds guard rather than setting the split. After the
-replica and the column benches took the extracted wire loads, the column benches alone gave 210 to
-285 mV at code 0 and 231 to 311 mV at code 1 without mismatch (design notes, Replica on estimated
-wire loads beside an extracted array), against 249 to 362 mV and 274 to 396 mV in run b4c23b2.
+In the run on commit 0adca9e code 0 read back without error in the search at every corner, so the
+search kept code 1 with its guard step. Code 0 alone gave at least 215 mV at mean - 3 sigma at
+every corner, over twice the 100 mV of the bitline_split row, so the trim adds guard rather than
+setting the split.
 
-Not measured yet: the code that the search selects, and the read access and split at that code
-(trimmed holds code 7), and the selected code replayed at the ends of supply and temperature (the
-replay bench is not built).
+The model of read and write errors is described in the design notes (Read and write error model).
+At tt the model bench and the trimmed bench gave the figures below. A read fails if any of its
+16 bits does.
+
+.. list-table:: Model at tt, run on commit 0adca9e
+   :header-rows: 1
+
+   * - Code
+     - Predicted split, smaller of '1' and '0' (mV)
+     - Bit failure (trimmed)
+     - Read failure (model)
+   * - 0
+     - 286
+     - 3.9e-116
+     - 6.2e-115
+   * - 1
+     - 313
+     - 1.2e-135
+     - 2.0e-134
+   * - 2
+     - 340
+     - 1.0e-156
+     - 1.6e-155
+   * - 3
+     - 367
+     - 2.4e-179
+     - 3.9e-178
+   * - 4
+     - 394
+     - 1.9e-203
+     - 3.0e-202
+   * - 5
+     - 421
+     - 5.7e-229
+     - 9.1e-228
+   * - 6
+     - 448
+     - 7.7e-256
+     - 1.2e-254
+   * - 7
+     - 475
+     - 6.0e-284
+     - 9.6e-283
+
+The bit failure at code 1 is highest at ss_cold (1.6e-71) and sf_cold (3.6e-74). At code 7 and
+ff_hot it is below the smallest double and is printed as 0.
+
+The replay bench runs the same search at 1.2 V and 25 C on the process and passives of each corner,
+with the model from 4 cell and 4 offset samples, then reads a column holding '1' and one holding
+'0' at the code found at the ends of supply and temperature. It kept code 1 at every corner, and
+no read was wrong.
+
+.. list-table:: Split at SAE at code 1 in the replay, run on commit 0adca9e (schematic, mV)
+   :header-rows: 1
+
+   * - Supply, temperature
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - 1.08 V, -40 C
+     - 363
+     - 366
+     - 354
+     - 321
+     - 410
+   * - 1.08 V, 125 C
+     - 245
+     - 255
+     - 232
+     - 218
+     - 275
+   * - 1.32 V, -40 C
+     - 388
+     - 383
+     - 380
+     - 348
+     - 425
+   * - 1.32 V, 125 C
+     - 276
+     - 287
+     - 261
+     - 249
+     - 306
 
 Layout
 ------
 
 Only the array is drawn, by ``layout/queltra_array.tcl``. With its ring of 68 dummy cells and four
 rows of substrate ties it measures 101.7 um by 70.4 um. It is DRC clean and matches its netlist in
-LVS (array configuration, run b4c23b2). The periphery has no layout yet, so the macro has no
-outline, pin placement or LEF view.
+LVS (array configuration, run on commit 0adca9e). The periphery has no layout yet, so the macro has
+no outline, pin placement or LEF view.
 
 .. figure:: queltra_array.png
 
    The drawn array (Activ, GatPoly, NWell, Metal1 and Metal2), drawn by ``scripts/picture.py``
    (``make picture``).
+
+Not characterized
+-----------------
+
+The following have not been measured or made:
+
+- a Liberty view and its timing arcs, so the macro cannot be timed by a tool
+- the minimum clock period and the minimum setup and hold of every input
+- the energy an access at the code found (the energy bench holds code 7)
+- the layout of the periphery, and with it extraction of anything but the array
+- the macro on silicon, and the production trim on a part
 
 Planted faults
 --------------
@@ -479,7 +701,7 @@ check with it.
    * - Fault
      - Patch
      - Must fail
-     - Run b4c23b2
+     - Run on commit 0adca9e
    * - The gate of N5 is tied to VDD, so the feedback is never cut and a write-0 never completes.
      - ``tests/faults/n5_gate_vdd.patch``
      - write0_nominal, one run at tt
@@ -488,6 +710,12 @@ check with it.
      - ``tests/faults/missing_tie_row.patch``
      - drc of the array configuration
      - caught, 18 LU.b violations
-
-The circuit fault that must move a figure of the model and the fault in the engine's logic are not
-planted, because the model and the engine are not built.
+   * - The trim-search engine keeps the first code that reads back clean and drops the guard step.
+     - ``tests/faults/no_guard_step.patch``
+     - logic_bench (trim_rtl)
+     - caught, 73 failures
+   * - One NMOS of the sense amplifier's latch pair (MXNL) is drawn at half width, which offsets
+       the amplifier.
+     - ``tests/faults/sense_half_latch_device.patch``
+     - predicted_read_failure (model)
+     - caught, 8.9e-11 a read against 1e-12
