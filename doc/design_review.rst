@@ -214,7 +214,7 @@ form.
      - Whole-macro rows first in the lock, a 64-access march, inverter Q loads, write0 ending once
        written, faults on one-run rows.
      - .ci/run prints the CPU time beside the wall time, and the README records both. The run on
-       commit b4c23b2 took 371 core-minutes, still over the budget, and stands in the pending
+       commit 0adca9e took 382 core-minutes, still over the budget, and stands in the pending
        list as ci_budget.
    * - F13
      - Figures in the documents came from scratch decks that were not kept (one-cell sweeps, the

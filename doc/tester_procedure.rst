@@ -94,8 +94,8 @@ finding S3).
 
 The kept code is not run again. The sense-enable delay rises with every code (the project's
 trim_step row asks for at least 10 ps a step), so the split at the kept code is at least that of
-the first passing code plus one step. In the column bench of the whole run on commit b4c23b2 one
-step added 18.1 to 35.9 ps of delay and 24 to 37 mV of split without mismatch over the five
+the first passing code plus one step. In the column bench of the whole run on commit 0adca9e one
+step added 18.4 to 36.8 ps of delay and 20 to 28 mV of split without mismatch over the five
 corners. The search can keep no code below 1, and code 1 must give at least 100 mV of split at
 mean - 3 sigma at every corner (project row split_code1).
 
