@@ -19,8 +19,8 @@ Xbuffer_low LOW low_in vdd 0 sg13g2_buf_1
 * the rest of the macro on PREB, estimated for 14 columns
 XcPREB PREB 0 cparasitic C=110f
 
-* WLEN and RDEN from the control's own gates, which a bench buffer and a lumped load had made rise
-* together, so the data wordline no longer led the replica's as it does in the macro
+* WLEN and RDEN from the control's own gates and loads, so the data wordline leads the replica's
+* as in the ctrl bench; a bench buffer on each made them rise together
 Xfire fireb fire vdd vdd 0 sg13g2_nand2_2
 Xwlen WLEN fireb vdd vdd vdd 0 sg13g2_nand3_1
 Xrden RDEN fireb vdd vdd 0 sg13g2_nand2_1
