@@ -26,13 +26,8 @@ def fit_error_pct(predicted, column):
 def main():
     try:
         setup = blocks.Setup.from_environment()
-        column = blocks.column_run(setup)
-        samples = blocks.cell_samples(setup, column, CELL_SEEDS)
-        offsets = blocks.offset_samples(setup, OFFSET_SEEDS)
-        noise = blocks.noise_run(setup)
+        column, predicted = blocks.build_model(setup, CELL_SEEDS, OFFSET_SEEDS)
         writes = blocks.write_samples(setup, WRITE_SEED)
-
-        predicted = model.build(column.sense_ns, column.discharge_points(), samples, offsets, noise)
         error = fit_error_pct(predicted, column)
         p_write = model.write_failure(writes.margins_ns, writes.unfinished)
     except (OSError, blocks.BlockError, model.ModelError) as failure:

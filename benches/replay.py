@@ -4,7 +4,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from queltra import blocks, model
+from queltra import blocks, engine, model
 
 TESTER = (1.2, 25)
 ENDS = {"low_cold": (1.08, -40), "low_hot": (1.08, 125), "high_cold": (1.32, -40), "high_hot": (1.32, 125)}
@@ -19,20 +19,17 @@ def main():
 
         # the tester's search at 1.2 V and 25 C, on this corner's process and passives
         tester = setup.at(*TESTER)
-        column = blocks.column_run(tester)
-        samples = blocks.cell_samples(tester, column, CELL_SEEDS)
-        offsets = blocks.offset_samples(tester, OFFSET_SEEDS)
-        noise = blocks.noise_run(tester)
-        predicted = model.build(column.sense_ns, column.discharge_points(), samples, offsets, noise)
-        found = model.search(predicted, SEARCH_SEED)
-        if found.code is None:
+        _, predicted = blocks.build_model(tester, CELL_SEEDS, OFFSET_SEEDS)
+        probabilities = [predicted.bit_failure(code, predicted.worst(code)) for code in model.CODES]
+        found = engine.search(probabilities, SEARCH_SEED, setup.folder / "search")
+        if found.outcome == "rejected":
             raise blocks.BlockError("no code passed the search at 1.2 V and 25 C, so the tester rejects the part")
 
         reads = {name: blocks.column_read(setup.at(*end), found.code) for name, end in ENDS.items()}
-    except (OSError, blocks.BlockError, model.ModelError) as failure:
+    except (OSError, ValueError, blocks.BlockError, model.ModelError, engine.EngineError) as failure:
         sys.exit(f"replay: {failure}")
 
-    print(f"search: {found.case}, errors at each code tried {found.errors}", file=sys.stderr)
+    print(f"search: {found.outcome}, wrong bits at each code tried {list(found.errors)}", file=sys.stderr)
     print(f"replay_code = {found.code}")
     for name, read in reads.items():
         print(f"split_{name}_mv = {read.split_mv:.2f}")

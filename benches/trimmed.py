@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -27,24 +26,7 @@ class BenchError(Exception):
     pass
 
 
-def environment():
-    values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
-        if not os.environ.get(name):
-            raise BenchError(f"{name} is not set")
-        values[name] = os.environ[name]
-    try:
-        values["SIGNOFF_VDD"] = float(values["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a supply: {values['SIGNOFF_VDD']!r}")
-    return values
-
-
-def check_inputs(header, netlist, stimulus, sequence):
-    header_text = Path(header).read_text()
-    if not re.search(r"^\s*\.param\s+vdd\s*=", header_text, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"{header}: no .param vdd")
-
+def check_inputs(netlist, stimulus, sequence):
     defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE))
     missing = [cell for cell in CELLS if cell not in {name.lower() for name in defined}]
     if missing:
@@ -59,8 +41,8 @@ def check_inputs(header, netlist, stimulus, sequence):
         raise BenchError(f"{stimulus} does not match the {sequence} sequence, run make stimulus")
 
 
-def deck(header, netlist, stimulus, pdk_root, sequence, code):
-    stdcells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+def deck(header, netlist, stimulus, kit, sequence, code):
+    stdcells = kit / blocks.STDCELLS
     clock_and_q = " ".join(["v(clk)"] + [f"v(q{bit})" for bit in range(pattern.BITS)])
     probes = " ".join(probe_names())
     bits = " ".join(f"trim{bit}={(code >> bit) & 1}" for bit in range(3))
@@ -108,17 +90,12 @@ def simulate(run):
             raise BenchError(f"ngspice wrote no {name}, see {log}")
 
 
-def trim_search(run):
+def trim_search(setup):
     """The model from block runs at this corner, and the engine's search against it in Icarus."""
-    setup = blocks.Setup.from_environment()
-    column = blocks.column_run(setup)
-    samples = blocks.cell_samples(setup, column, CELL_SEEDS)
-    offsets = blocks.offset_samples(setup, OFFSET_SEEDS)
-    noise = blocks.noise_run(setup)
-    predicted = model.build(column.sense_ns, column.discharge_points(), samples, offsets, noise)
+    _, predicted = blocks.build_model(setup, CELL_SEEDS, OFFSET_SEEDS)
 
     probabilities = [predicted.bit_failure(code, predicted.worst(code)) for code in model.CODES]
-    found = engine.search(probabilities, SEARCH_SEED, run / "search")
+    found = engine.search(probabilities, SEARCH_SEED, setup.folder / "search")
     return predicted, probabilities, found
 
 
@@ -139,13 +116,12 @@ def main():
     sequence = parser.parse_args().sequence
 
     try:
-        env = environment()
-        run = Path(env["SIGNOFF_DIR"]).resolve()
+        setup = blocks.Setup.from_environment()
+        run = setup.folder
         stimulus = ROOT / "build/stimulus" / f"{sequence}.inc"
-        header, netlist = Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve()
-        check_inputs(header, netlist, stimulus, sequence)
+        check_inputs(setup.netlist, stimulus, sequence)
 
-        predicted, probabilities, found = trim_search(run)
+        predicted, probabilities, found = trim_search(setup)
         print(NOTE, file=sys.stderr)
         for code, probability in enumerate(probabilities):
             print(f"p_bit_code{code} = {probability:.4e}")
@@ -159,12 +135,13 @@ def main():
         for stale in ("readback.txt", PROBES, "ngspice.log"):
             (run / stale).unlink(missing_ok=True)
         (run / "sequence.txt").write_text(sequence + "\n")
-        (run / "deck.sp").write_text(deck(header, netlist, stimulus, env["PDK_ROOT"], sequence, code))
+        (run / "header.spice").write_text(setup.header)
+        (run / "deck.sp").write_text(deck(run / "header.spice", setup.netlist, stimulus, setup.kit, sequence, code))
         simulate(run)
     except (OSError, BenchError, blocks.BlockError, model.ModelError, engine.EngineError, ValueError) as error:
         sys.exit(f"trimmed: {error}")
 
-    vdd = env["SIGNOFF_VDD"]
+    vdd = setup.vdd
     accesses = pattern.SEQUENCES[sequence]()
     failures = []
 

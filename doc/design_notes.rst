@@ -344,9 +344,9 @@ kit-inverter Q loads, write0 ending once its cell is written and the N5 fault on
 Second attempt, the simulator's options, on the short bench at tt (four accesses in 70 ns, 4,433
 Newton iterations with the 0.1 ns step limit):
 
-========================================  ==========  ======================
+========================================  ==========  ==============================
 Change                                    Iterations  Read access (1.3753 ns before)
-========================================  ==========  =============================
+========================================  ==========  ==============================
 0.5 ns step limit                         3,678       1.3737 ns
 1 ns step limit                           3,628       1.3740 ns
 0.5 ns, reltol 2e-3                       3,597       not taken
@@ -356,7 +356,7 @@ Change                                    Iterations  Read access (1.3753 ns bef
 0.1 ns, abstol 1e-10, vntol 1e-5          4,338       not taken
 0.5 ns, gmin 1e-10 or itl4=6              3,638       1.3737 ns
 0.5 ns, schematic array                   3,799       not taken
-========================================  ==========  =============================
+========================================  ==========  ==============================
 
 With a longer step limit the time points fall (922 to 319) but the iterations stay near 3,600,
 so a macro run costs about 500 to 700 iterations an access, set by the switching in it, times
@@ -385,7 +385,41 @@ with its search took 216 (its block runs and search about 1.2 CPU-minutes a corn
 the short bench 7, trim_flow 2.5 and the model 1.7. The six whole-macro runs are two thirds of the
 run, and each costs about 500 to 700 Newton iterations an access over 4,400 PSP transistors, 476
 of them in the dummy ring. The budget stays on the pending list after these three attempts.
-=======
+
+Fourth attempt, where a macro run spends its time. The short bench at tt with ngspice's
+accounting (``rusage all``) took 4,433 Newton iterations and 161 s of analysis, 136 s of it in
+loading the devices and 18 s in factoring a matrix of 15,134 equations, so an iteration costs
+about 30 ms of PSP evaluation. Counted in 0.25 ns windows over its first 30 ns, a quiet stretch
+takes 2 iterations a time point, while for about 5 ns after a write's edge each window takes 25 to
+57. The march at tt was then run whole with a larger step limit (one run each, three to five runs
+at once on the 8 cores):
+
+=====================  ==========  ===========  ========  ===========
+Step limit             Iterations  Time points  Time (s)  Read access
+=====================  ==========  ===========  ========  ===========
+0.1 ns                 49,623      9,413        1,753     1.3990 ns
+0.25 ns                47,055      7,683        1,784     1.3892 ns
+0.4 ns                 46,874      7,347        1,783     1.3894 ns
+0.5 ns                 -           -            -         "Timestep too small" at 219.7 ns
+0.5 ns, ``xmu=0.4``    46,314      7,106        1,757     1.3199 ns
+=====================  ==========  ===========  ========  ===========
+
+In a run of 64 accesses the step limit saves at most 7 % of the iterations and none of the time,
+because the switching of each access sets both. The 17 % of the short bench came from its three
+idle cycles. Damping the trapezoidal rule (``xmu=0.4``) got past the 0.5 ns failure but moved read
+access by 79 ps, and a looser truncation error (``trtol`` of 14 and 25 on the short bench) saved 6
+and 12 % of the iterations and moved read access by 24 and 26 ps. None was taken. A 7 ns clock
+would remove about 30 quiet time points a cycle at 2 iterations each, under a tenth of a march
+cycle's 752 iterations.
+
+The locked rows need six macro runs of 64 accesses (trimmed at five corners and the march), the
+energy run and the short bench at two corners. At 1,753 s a run the six take 175 core-minutes, and
+with energy and short (19 in the run on commit 0adca9e) about 195, before any other bench. The
+other benches took about 107 core-minutes in that run, with write1 38, column_split 18, write0 13
+and offset 12 the largest. The budget of 200 core-minutes, and 120 minutes on 2 cores (240
+core-minutes at most), are out of reach while a macro run costs what it does, and the budget stays
+on the pending list.
+
 Read and write error model
 --------------------------
 The model (``queltra/model.py``) predicts the failure of a read at each trim code from block runs

@@ -68,7 +68,7 @@ on the pending list (``signoff/pending``).
      - A code found on the tester must hold over supply and temperature.
      - breaks the split in use
      - The replica alone gives the split. Delay steps add guard only.
-     - Replay bench (pending).
+     - Replay bench, rows replay_split and replay_errors.
    * - R9
      - The full-macro runs overrun CI.
      - breaks the run

@@ -106,7 +106,7 @@ The engine has run this procedure in simulation only, never on a part. Its bench
 searches in Icarus against a behavioural macro and covers the three outcomes (rows logic_bench and
 logic_reset). At every corner the trimmed bench runs one search against a behavioural macro whose
 bits fail with the model's probability at that corner, and then reads the transistor macro, with
-its extracted array, at the code found. The replay bench keeps the code that the model's search
-finds at 1.2 V and 25 C and reads the column, timer and sense amplifiers of each process with it at
-1.08 and 1.32 V, -40 and 125 C. The engine has not driven the transistor macro itself, because a
+its extracted array, at the code found. The replay bench keeps the code that the engine finds
+against the model at 1.2 V and 25 C and reads the column, timer and sense amplifiers of each
+process with it at 1.08 and 1.32 V, -40 and 125 C. The engine has not driven the transistor macro itself, because a
 macro run of a whole search (up to 530 cycles) would cost about eight times a trimmed run.

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from queltra import model
 from queltra.wrdata import increasing, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -362,6 +363,17 @@ def noise_run(setup):
     if noise <= 0:
         raise BlockError(f"noise: {noise} mV is not a noise")
     return noise
+
+
+# the model from the block runs
+
+def build_model(setup, cell_seeds, offset_seeds):
+    """The column run and the read model built on it, from this setup's block runs."""
+    column = column_run(setup)
+    samples = cell_samples(setup, column, cell_seeds)
+    offsets = offset_samples(setup, offset_seeds)
+    noise = noise_run(setup)
+    return column, model.build(column.sense_ns, column.discharge_points(), samples, offsets, noise)
 
 
 # write-0 inside the real pulse

@@ -1,13 +1,11 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.stats import norm
 
 CODES = tuple(range(8))
 BITS = 16
-WORDS = 16
-BACKGROUNDS = 2
 VALUES = ("one", "zero")
 
 
@@ -204,34 +202,3 @@ def build(sense_ns, nominal, samples, offsets_mv, noise_mv):
         columns[value] = Column(nominal=line, samples=lines)
     return Model(timer=timer, columns=columns, offset_sigma_mv=offset_sigma_mv(offsets_mv),
                  noise_mv=float(noise_mv))
-
-
-@dataclass(frozen=True)
-class Search:
-    code: int  # the code to keep, None when no code passed
-    passed: int  # first code with no error, None when none passed
-    errors: dict = field(default_factory=dict)  # errors at each code tried
-
-    @property
-    def case(self):
-        if self.passed is None:
-            return "none passed"
-        if self.passed == CODES[-1]:
-            return "no guard step"
-        return "passed"
-
-
-def search(model, seed, words=WORDS, backgrounds=BACKGROUNDS):
-    """The tester's search against a macro whose bits fail with the model's probability.
-
-    The code steps up from 0, each code reads the checkerboard and its inverse back, and the first
-    code with no error is kept with one guard step on top.
-    """
-    generator = np.random.default_rng(seed)
-    errors = {}
-    for code in CODES:
-        p_bit = model.bit_failure(code, model.worst(code))
-        errors[code] = int(np.count_nonzero(generator.random(words * backgrounds * model.bits) < p_bit))
-        if errors[code] == 0:
-            return Search(code=min(code + 1, CODES[-1]), passed=code, errors=errors)
-    return Search(code=None, passed=None, errors=errors)

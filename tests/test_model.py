@@ -164,36 +164,3 @@ def test_model_refuses_missing_inputs():
         synthetic(offsets=(10.0,))
     with pytest.raises(ModelError):
         synthetic(one_rates=(1000.0,)).split_sigma_mv(0, "one")
-
-
-class Stub:
-    """A model whose bits fail with a set probability at each code."""
-
-    bits = 16
-
-    def __init__(self, p_bits):
-        self.p_bits = p_bits
-
-    def worst(self, code):
-        return "one"
-
-    def bit_failure(self, code, value):
-        return self.p_bits[code]
-
-
-def test_search_adds_a_guard_step():
-    found = model.search(Stub([1, 1, 0, 0, 0, 0, 0, 0]), seed=1)
-    assert (found.passed, found.code, found.case) == (2, 3, "passed")
-    assert found.errors == {0: 512, 1: 512, 2: 0}
-
-
-def test_search_flags_code_7_and_no_code():
-    found = model.search(Stub([1] * 7 + [0]), seed=1)
-    assert (found.passed, found.code, found.case) == (7, 7, "no guard step")
-    found = model.search(Stub([1] * 8), seed=1)
-    assert (found.passed, found.code, found.case) == (None, None, "none passed")
-
-
-def test_search_is_seeded():
-    stub = Stub([0.002] * 8)
-    assert model.search(stub, seed=3) == model.search(stub, seed=3)

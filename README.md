@@ -227,12 +227,15 @@ specification stays on the pending list with this reason.
 
 Every simulation uses ngspice with `reltol=1e-3`, the KLU solver and one thread, and the macro
 benches take at most a 0.1 ns step. A 0.2 ns step cut a run by 11 % but stopped the march at tt with
-"Timestep too small" (design notes). The whole macro with its bench has 4,348 PSP transistors, 476
+"Timestep too small", and in the whole march at tt a 0.25 or 0.4 ns limit saved under 6 % of the
+Newton iterations and none of the time, because the switching of each access sets both (design
+notes). The whole macro with its bench has 4,348 PSP transistors, 476
 of them in the dummy ring, and the extracted array adds about 10,000 coupling capacitors. A
 four-access run (`signoff sim signoff/queltra.toml short --corner tt`) took 4 min 14 s on a
 machine shared with other runs, about 36 s a clock cycle, and each 64-access macro run takes about
-40 CPU-minutes. A 7 ns clock would cut a quarter of every macro run, but a write at ss_cold ends
-7.2 ns after its edge, so the benches keep a 10 ns clock.
+40 CPU-minutes. An iteration costs about 30 ms, almost all of it in the PSP devices. A 7 ns clock
+would remove only quiet time points, under a tenth of a macro run, and a write at ss_cold ends 7.2
+ns after its edge, so the benches keep a 10 ns clock.
 
 ## Verification
 
