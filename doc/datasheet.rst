@@ -10,7 +10,7 @@ The sense amplifiers are enabled from a replica bitline of 16 firing cells, and 
 TRIM[2:0] adds delay to that enable in steps. The code of each part is set by a production trim,
 described in the Queltra tester procedure.
 
-The macro is not signed off. Its newest whole sign-off run, on commit 0adca9e, ended SIGNOFF
+The macro is not signed off. Its whole sign-off runs on commits 0adca9e and 1f8100f ended SIGNOFF
 OPEN because the energy row is missed. The leakage stretch row is also missed, and stretch rows
 gate nothing.
 

@@ -416,9 +416,15 @@ The locked rows need six macro runs of 64 accesses (trimmed at five corners and 
 energy run and the short bench at two corners. At 1,753 s a run the six take 175 core-minutes, and
 with energy and short (19 in the run on commit 0adca9e) about 195, before any other bench. The
 other benches took about 107 core-minutes in that run, with write1 38, column_split 18, write0 13
-and offset 12 the largest. The budget of 200 core-minutes, and 120 minutes on 2 cores (240
-core-minutes at most), are out of reach while a macro run costs what it does, and the budget stays
-on the pending list.
+and offset 12 the largest.
+
+The whole run on commit 1f8100f was held to 2 cores (``taskset -c 0,1`` around ``.ci/run`` on a
+clean clone) and took 7,558 s and 249.7 core-minutes, with the same verdicts and figures as the run
+on commit 0adca9e in every row that was compared. With two simulations at once in place of eight, a
+macro run took 1,529 to 1,859 s (the march 1,859 s), and the six with energy and short took 183
+core-minutes, which leaves 67 for every other bench. The run is 6 minutes over the 120 that CI
+allows on 2 cores and 50 core-minutes over the budget. Both are out of reach while a macro run costs
+what it does, and the budget stays on the pending list.
 
 Read and write error model
 --------------------------
@@ -518,11 +524,11 @@ prints the margin in sigma in its place. With the planted fault the model's offs
 the read failure at code 1 2.5e-8, which misses the 1e-12 row (``signoff sim`` of the model bench
 at tt on a patched copy of commit b95157d), and the whole run on commit 0adca9e caught it again.
 
-The replay bench runs the tester's search at 1.2 V and 25 C on the process and passives of each
-corner, with the same model from 4 cell and 4 offset samples, then reads both columns at the code
-found at 1.08 V and 1.32 V, each at -40 C and 125 C. Every corner gives code 1, because code 0
-already reads 512 bits without error in the search. The splits below are from the whole run on
-commit 0adca9e.
+The replay bench runs the tester's search, the engine in Icarus as in trimmed, at 1.2 V and 25 C on
+the process and passives of each corner, with the same model from 4 cell and 4 offset samples, then
+reads both columns at the code found at 1.08 V and 1.32 V, each at -40 C and 125 C. Every corner
+gives code 1, because code 0 already reads 512 bits without error in the search. The splits below
+are from the whole run on commit 0adca9e, and the run on commit 1f8100f gave the same.
 
 .. list-table::
    :header-rows: 1

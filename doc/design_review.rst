@@ -214,8 +214,9 @@ form.
      - Whole-macro rows first in the lock, a 64-access march, inverter Q loads, write0 ending once
        written, faults on one-run rows.
      - .ci/run prints the CPU time beside the wall time, and the README records both. The run on
-       commit 0adca9e took 382 core-minutes, still over the budget, and stands in the pending
-       list as ci_budget.
+       commit 0adca9e took 382 core-minutes on 8 cores, and the run on commit 1f8100f 250
+       core-minutes and 126 minutes on 2 cores, still over the budget, which stands in the
+       pending list as ci_budget.
    * - F13
      - Figures in the documents came from scratch decks that were not kept (one-cell sweeps, the
        column and timer run, the energy split).

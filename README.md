@@ -44,9 +44,12 @@ Its sense enable comes from a replica bitline whose delay is set by a 3-bit trim
 The figures below come from one run of `.ci/run` on a clean clone of commit 0adca9e. It ended
 SIGNOFF PASS for the drawn array (`signoff/array.toml`) and SIGNOFF OPEN for the macro
 (`signoff/queltra.toml`), whose only failed item, energy, stands in `signoff/pending`, so the macro
-is not signed off. The 16 x 16 array is drawn and every macro bench simulates its extracted netlist
-(capacitance only). Every other block is simulated from its schematic. trimmed finds the code at
-each corner with the model and the trim-search engine, and kept code 1 at every corner.
+is not signed off. The run on commit 1f8100f, on 2 cores, gave the same verdicts, and the rows of
+the specification, the figures at each corner and the project rows that were compared with it
+(write1_margin, split_code1, leakage and the engine's slacks) were the same. The 16 x 16 array is
+drawn and every macro bench simulates its extracted netlist (capacitance only). Every other block is
+simulated from its schematic. trimmed finds the code at each corner with the model and the
+trim-search engine, and kept code 1 at every corner.
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -145,18 +148,21 @@ with numpy, scipy and pytest (installed by `.ci/run`).
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make all` | Netlists the cells, writes the stimulus, checks the generated array netlist and draws the array in Magic | about 1 minute |
-| `make check` | Everything above, the unit tests, then `signoff run` on `signoff/array.toml` and `signoff/queltra.toml` | 51 minutes, 382 core-minutes |
-| `make typical` | The march bench at tt alone (64 accesses) | about 45 minutes on one core |
+| `make check` | Everything above, the unit tests, then `signoff run` on `signoff/array.toml` and `signoff/queltra.toml` | 51 minutes, 382 core-minutes (126 minutes and 250 core-minutes on 2 cores) |
+| `make typical` | The march bench at tt alone (64 accesses) | about 30 minutes on one core |
 | `make crossings` | The shortest bench of each block at the four crossings, not in CI | about 15 minutes |
 | `make picture` | `doc/queltra_array.png` from the drawn array, not in CI | seconds |
 | `make plots RUN=folder` | The datasheet's plots in `doc/` from the outputs of a whole sign-off run (this checkout's own by default), drawn with KLayout's Qt, not in CI | seconds |
 
 `make check` is the test command that CI runs. `.ci/run` prints the pending list first and its wall
-time and CPU time last. The run above took 3,061 s of wall time and 382.2 core-minutes on 8 cores,
-which is over the plan's budget of 200 core-minutes and would not end within 120 minutes on 2
-cores. trimmed at five corners took about 216 CPU-minutes and the march 40, each 64-access macro
-run about 40 to 43, so the six whole-macro runs take two thirds of it. The budget stands in
-`signoff/pending`, and the attempts to cut it are in the design notes.
+time and CPU time last. The run above took 3,061 s of wall time and 382.2 core-minutes on 8 cores.
+The run on commit 1f8100f was held to 2 cores (`taskset -c 0,1`) and took 7,558 s and 249.7
+core-minutes. The same work took 339.3 core-minutes on 8 cores with nothing else running (commit
+e0c7776), because each of eight simulations at once runs about 1.4 times slower than one of two. All
+three are over the plan's budget of 200 core-minutes, and the 2-core run is 6 minutes over the 120
+that CI allows. On 2 cores each of the six whole-macro runs (trimmed at five corners and the march)
+took 26 to 31 minutes, and with the energy and short benches they took 183 of the 250 core-minutes.
+The budget stands in `signoff/pending`, and the four attempts to cut it are in the design notes.
 
 ## Design
 
