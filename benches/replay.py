@@ -20,7 +20,7 @@ def main():
         # the tester's search at 1.2 V and 25 C, on this corner's process and passives
         tester = setup.at(*TESTER)
         _, predicted = blocks.build_model(tester, CELL_SEEDS, OFFSET_SEEDS)
-        probabilities = [predicted.bit_failure(code, predicted.worst(code)) for code in model.CODES]
+        probabilities = predicted.bit_failures()
         found = engine.search(probabilities, SEARCH_SEED, setup.folder / "search")
         if found.outcome == "rejected":
             raise blocks.BlockError("no code passed the search at 1.2 V and 25 C, so the tester rejects the part")

@@ -94,7 +94,7 @@ def trim_search(setup):
     """The model from block runs at this corner, and the engine's search against it in Icarus."""
     _, predicted = blocks.build_model(setup, CELL_SEEDS, OFFSET_SEEDS)
 
-    probabilities = [predicted.bit_failure(code, predicted.worst(code)) for code in model.CODES]
+    probabilities = predicted.bit_failures()
     found = engine.search(probabilities, SEARCH_SEED, setup.folder / "search")
     return predicted, probabilities, found
 

@@ -183,6 +183,10 @@ class Model:
     def read_failure(self, code):
         return read_failure(self.bit_failure(code, self.worst(code)), self.bits)
 
+    def bit_failures(self):
+        """Failure of a bit of the worse value at every code, as the engine's search takes them."""
+        return [self.bit_failure(code, self.worst(code)) for code in CODES]
+
 
 def build(sense_ns, nominal, samples, offsets_mv, noise_mv):
     """The model from its block runs.

@@ -164,3 +164,12 @@ def test_model_refuses_missing_inputs():
         synthetic(offsets=(10.0,))
     with pytest.raises(ModelError):
         synthetic(one_rates=(1000.0,)).split_sigma_mv(0, "one")
+
+
+def test_bit_failures_take_the_worse_value_at_each_code():
+    predicted = synthetic(noise=5.0)
+    failures = predicted.bit_failures()
+    assert len(failures) == len(model.CODES)
+    for code, failure in zip(model.CODES, failures):
+        assert failure == max(predicted.bit_failure(code, value) for value in model.VALUES)
+    assert failures == sorted(failures, reverse=True)
