@@ -148,21 +148,24 @@ with numpy, scipy and pytest (installed by `.ci/run`).
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make all` | Netlists the cells, writes the stimulus, checks the generated array netlist and draws the array in Magic | about 1 minute |
-| `make check` | Everything above, the unit tests, then `signoff run` on `signoff/array.toml` and `signoff/queltra.toml` | 51 minutes, 382 core-minutes (126 minutes and 250 core-minutes on 2 cores) |
+| `make check` | Everything above, the unit tests, then `signoff run` on `signoff/array.toml` and `signoff/queltra.toml` | 44 minutes, 335 core-minutes (126 minutes and 250 core-minutes on 2 cores) |
 | `make typical` | The march bench at tt alone (64 accesses) | about 30 minutes on one core |
 | `make crossings` | The shortest bench of each block at the four crossings, not in CI | about 15 minutes |
 | `make picture` | `doc/queltra_array.png` from the drawn array, not in CI | seconds |
 | `make plots RUN=folder` | The datasheet's plots in `doc/` from the outputs of a whole sign-off run (this checkout's own by default), drawn with KLayout's Qt, not in CI | seconds |
 
 `make check` is the test command that CI runs. `.ci/run` prints the pending list first and its wall
-time and CPU time last. The run above took 3,061 s of wall time and 382.2 core-minutes on 8 cores.
-The run on commit 1f8100f was held to 2 cores (`taskset -c 0,1`) and took 7,558 s and 249.7
-core-minutes. The same work took 339.3 core-minutes on 8 cores with nothing else running (commit
-e0c7776), because each of eight simulations at once runs about 1.4 times slower than one of two. All
-three are over the plan's budget of 200 core-minutes, and the 2-core run is 6 minutes over the 120
-that CI allows. On 2 cores each of the six whole-macro runs (trimmed at five corners and the march)
-took 26 to 31 minutes, and with the energy and short benches they took 183 of the 250 core-minutes.
-The budget stands in `signoff/pending`, and the four attempts to cut it are in the design notes.
+time and CPU time last. The run above took 3,061 s of wall time and 382.2 core-minutes on 8 cores,
+and the run on commit 0a1e92b, which only gives the model one call for its failures at each code,
+took 2,651 s and 335.3 core-minutes on 8 cores with a values.csv identical to that of the run on
+commit 1f8100f. The run on commit 1f8100f was held to 2 cores (`taskset -c 0,1`) and took 7,558 s
+and 249.7 core-minutes. The same work took 339.3 core-minutes on 8 cores with nothing else running
+(commit e0c7776), because each of eight simulations at once runs about 1.4 times slower than one of
+two. Every one of these runs is over the plan's budget of 200 core-minutes, and the 2-core run is 6
+minutes over the 120 that CI allows. On 2 cores each of the six whole-macro runs (trimmed at five
+corners and the march) took 26 to 31 minutes, and with the energy and short benches they took 183 of
+the 250 core-minutes. The budget stands in `signoff/pending`, and the four attempts to cut it are in
+the design notes.
 
 ## Design
 
