@@ -66,6 +66,24 @@ module trim_rtl;
   logic watching = 1'b0;
   always @(posedge clk or negedge clk) if (watching) #1 check_known("clock edge");
 
+  // code steps
+  // TRIM may move only between two rising edges that both see CEN high, so the macro's timer has
+  // settled for a whole cycle before the next access.
+  logic [2:0] trim_before = 3'd7;
+  logic cen_before = 1'b1;
+  integer code_steps = 0;
+
+  always @(posedge clk) begin
+    if (watching && !resetting && rst_n === 1'b1 && TRIM !== trim_before) begin
+      code_steps++;
+      if (cen_before !== 1'b1 || CEN !== 1'b1)
+        fail($sformatf("TRIM moved from %0d to %0d with CEN %b at the edge before and %b at the edge after",
+                       trim_before, TRIM, cen_before, CEN));
+    end
+    trim_before = TRIM;
+    cen_before = CEN;
+  end
+
   // access sequence
   integer step_seen = 0;
   integer codes_run = 0;

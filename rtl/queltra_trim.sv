@@ -25,8 +25,9 @@ module queltra_trim (
   localparam logic [15:0] ODD_WORD = 16'hAAAA;
   localparam logic [2:0] LAST_CODE = 3'd7;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     IDLE,
+    SETTLE,
     ACCESS,
     DRAIN,
     DECIDE
@@ -69,7 +70,7 @@ module queltra_trim (
       case (state)
         IDLE: begin
           if (start) begin
-            state <= ACCESS;
+            state <= SETTLE;
             step <= '0;
             code <= '0;
             code_error <= 1'b0;
@@ -77,6 +78,10 @@ module queltra_trim (
             done <= 1'b0;
           end
         end
+
+        // TRIM takes the new code at the next falling edge, and one rising edge passes with CEN high
+        // before the first access at that code
+        SETTLE: state <= ACCESS;
 
         ACCESS: begin
           step <= step + 6'd1;
@@ -105,7 +110,7 @@ module queltra_trim (
             done <= 1'b1;
           end else begin
             code <= code + 3'd1;
-            state <= ACCESS;
+            state <= SETTLE;
           end
         end
       endcase
