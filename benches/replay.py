@@ -8,8 +8,8 @@ from queltra import blocks, engine, model
 
 TESTER = (1.2, 25)
 ENDS = {"low_cold": (1.08, -40), "low_hot": (1.08, 125), "high_cold": (1.32, -40), "high_hot": (1.32, 125)}
-CELL_SEEDS = range(1, 5)
-OFFSET_SEEDS = range(1, 5)
+CELL_SEEDS = range(1, 1 + model.LEAST_SAMPLES)
+OFFSET_SEEDS = range(1, 1 + model.LEAST_SAMPLES)
 SEARCH_SEED = 1
 
 

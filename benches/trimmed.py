@@ -11,8 +11,8 @@ from queltra import blocks, engine, model, pattern
 from queltra.readback import measure_run
 from queltra.waveform import measure_pulses, measure_splits, probe_names, read_probes, shortest_pulse, smallest_split
 
-CELL_SEEDS = range(1, 9)
-OFFSET_SEEDS = range(1, 7)
+CELL_SEEDS = range(1, 1 + model.LEAST_SAMPLES)
+OFFSET_SEEDS = range(1, 1 + model.LEAST_SAMPLES)
 SEARCH_SEED = 1
 CELLS = ["queltra_bitcell", "queltra_rowdrv", "queltra_precharge", "queltra_sense", "queltra_repcell",
          "queltra_timer", "queltra_array"]
@@ -125,6 +125,7 @@ def main():
         print(NOTE, file=sys.stderr)
         for code, probability in enumerate(probabilities):
             print(f"p_bit_code{code} = {probability:.4e}")
+            print(f"z_code{code} = {predicted.z(code, predicted.worst(code)):.3f}")
         print(f"search: outcome {found.outcome}, wrong bits at each code tried {list(found.errors)}",
               file=sys.stderr)
         if found.outcome == "rejected":

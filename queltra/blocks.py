@@ -14,7 +14,8 @@ BENCHES = ROOT / "benches"
 KIT = "ihp-sg13g2"
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COLUMN_LEVELS = ("spice/queltra_column.spice", "spice/queltra_replica.spice", "spice/queltra_decoder.spice")
-COLUMN_PROBES = ("wl", "sae", "blone", "blbone", "blzero", "blbzero", "qone", "qzero")
+LATCH_PROBES = ("xcolumnone.xsense.sl", "xcolumnone.xsense.sr", "xcolumnzero.xsense.sl", "xcolumnzero.xsense.sr")
+COLUMN_PROBES = ("wl", "rwl", "sae", "blone", "blbone", "blzero", "blbzero", "qone", "qzero") + LATCH_PROBES
 LAST_CODE = 7
 WINDOW_POINTS = 31
 SAMPLE_MARGIN_NS = 0.1
@@ -203,12 +204,17 @@ def _crossing(time, values, level, after=None):
 
 @dataclass(frozen=True)
 class Trace:
-    """One column read: times in ns from the wordline's half swing, splits in mV signed by the value read."""
+    """One column read: times in ns from WL's half swing, splits in mV signed by the value read.
+
+    split_mv holds the bitline splits and latch_mv the splits at the sense latch's inputs.
+    """
 
     wordline_ns: float  # from the start of the run
+    lead_ns: dict  # 'one': 0, 'zero': RWL's half swing after WL's
     sense_ns: float  # None when SAE never rose
     time_ns: np.ndarray
     split_mv: dict  # 'one' and 'zero'
+    latch_mv: dict
     q_one: float  # outputs at the end of the run, in volts
     q_zero: float
 
@@ -216,6 +222,18 @@ class Trace:
         if not self.time_ns[0] <= time_ns <= self.time_ns[-1]:
             raise BlockError(f"column: {time_ns:.4f} ns lies outside the run")
         return {value: float(np.interp(time_ns, self.time_ns, split)) for value, split in self.split_mv.items()}
+
+    def points(self, grid_ns, splits, leads_ns):
+        """Each value's split over a window given from WL, with its times from that value's own wordline.
+
+        leads_ns place the window on each value's wordline: the nominal run's, so that every
+        sample's window is the same stretch of the read.
+        """
+        points = {}
+        for value, split in splits.items():
+            window = grid_ns - leads_ns[value]
+            points[value] = (window, np.interp(window, self.time_ns - self.lead_ns[value], split))
+        return points
 
 
 def read_trace(path, vdd):
@@ -236,12 +254,17 @@ def read_trace(path, vdd):
     wordline = _crossing(time, probe["wl"], vdd / 2)
     if wordline is None:
         raise BlockError(f"{path}: the wordline never rose")
+    read_wordline = _crossing(time, probe["rwl"], vdd / 2)
+    if read_wordline is None:
+        raise BlockError(f"{path}: the read wordline never rose")
     sense = _crossing(time, probe["sae"], vdd / 2, after=wordline)
 
+    one_left, one_right, zero_left, zero_right = (probe[net] for net in LATCH_PROBES)
     split = {"one": 1e3 * (probe["blone"] - probe["blbone"]), "zero": 1e3 * (probe["blbzero"] - probe["blzero"])}
-    return Trace(wordline_ns=wordline, sense_ns=None if sense is None else sense - wordline,
-                 time_ns=time - wordline, split_mv=split, q_one=float(probe["qone"][-1]),
-                 q_zero=float(probe["qzero"][-1]))
+    latch = {"one": 1e3 * (one_left - one_right), "zero": 1e3 * (zero_right - zero_left)}
+    return Trace(wordline_ns=wordline, lead_ns={"one": 0.0, "zero": read_wordline - wordline},
+                 sense_ns=None if sense is None else sense - wordline, time_ns=time - wordline,
+                 split_mv=split, latch_mv=latch, q_one=float(probe["qone"][-1]), q_zero=float(probe["qzero"][-1]))
 
 
 def _trim_levels(code, vdd):
@@ -280,10 +303,10 @@ class ColumnRun:
         return np.linspace(*self.window_ns, WINDOW_POINTS)
 
     def discharge_points(self):
-        """Split of each column over the window that the codes span, for the model's fit."""
+        """Bitline and latch split of each column over the window that the codes span, for the model's fit."""
         grid = self.grid_ns()
-        return {value: (grid, np.interp(grid, self.trace.time_ns, split))
-                for value, split in self.trace.split_mv.items()}
+        leads = self.trace.lead_ns
+        return self.trace.points(grid, self.trace.split_mv, leads), self.trace.points(grid, self.trace.latch_mv, leads)
 
 
 def column_run(setup, codes=(0, LAST_CODE)):
@@ -303,25 +326,29 @@ def column_run(setup, codes=(0, LAST_CODE)):
 
 
 def cell_samples(setup, column, seeds):
-    """Split of each column over the codes' window, for each fixed-seed mismatch sample.
+    """Latch split of each column over the codes' window, and the SAE time, for each fixed-seed mismatch sample.
 
-    Each sample runs at the last code, so SAE comes after the window, and its times are taken from
-    its own wordline, so the replica's and timer's mismatch leave the splits alone.
+    Each sample runs at the last code, so SAE comes after the window. The splits are timed from the
+    sample's own wordlines, so the replica's and timer's mismatch reach the model only through the
+    spread of the SAE times.
     """
     grid = column.grid_ns()
     stop_ns = column.trace.wordline_ns + grid[-1] + SAMPLE_MARGIN_NS
     code = max(column.sense_ns)
-    samples = []
+    samples, sense = [], []
     for seed in seeds:
         run, _ = _simulate(setup, f"cells_seed{seed}", f"cells: column split at trim code {code}, mismatch seed {seed}",
                            _column_body([code], setup.vdd, stop_ns=stop_ns, stop_at_sense=False),
                            header=mismatch_header(setup.header, seed))
         trace = read_trace(run / f"code{code}.txt", setup.vdd)
-        if trace.time_ns[-1] < grid[-1]:
+        if trace.sense_ns is None:
+            raise BlockError(f"{run.name}: SAE never rose within the run")
+        if any(trace.time_ns[-1] - trace.lead_ns[value] < grid[-1] - column.trace.lead_ns[value]
+               for value in model.VALUES):
             raise BlockError(f"{run.name}: run ends {trace.time_ns[-1]:.4f} ns after its wordline, before the window")
-        samples.append({value: (grid, np.interp(grid, trace.time_ns, split))
-                        for value, split in trace.split_mv.items()})
-    return samples
+        samples.append(trace.points(grid, trace.latch_mv, column.trace.lead_ns))
+        sense.append(trace.sense_ns)
+    return samples, sense
 
 
 @dataclass(frozen=True)
@@ -370,10 +397,11 @@ def noise_run(setup):
 def build_model(setup, cell_seeds, offset_seeds):
     """The column run and the read model built on it, from this setup's block runs."""
     column = column_run(setup)
-    samples = cell_samples(setup, column, cell_seeds)
+    samples, sense = cell_samples(setup, column, cell_seeds)
     offsets = offset_samples(setup, offset_seeds)
     noise = noise_run(setup)
-    return column, model.build(column.sense_ns, column.discharge_points(), samples, offsets, noise)
+    nominal, latch = column.discharge_points()
+    return column, model.build(column.sense_ns, nominal, latch, samples, sense, column.trace.lead_ns, offsets, noise)
 
 
 # write-0 inside the real pulse

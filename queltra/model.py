@@ -2,11 +2,14 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.stats import norm
+from scipy.stats import chi2, norm
 
 CODES = tuple(range(8))
 BITS = 16
 VALUES = ("one", "zero")
+LEAST_SAMPLES = 30
+CONFIDENCE = 0.95
+TARGET_READ_FAILURE = 1e-12
 
 
 class ModelError(ValueError):
@@ -56,10 +59,14 @@ def fit_discharge(time_ns, split_mv):
 
 @dataclass(frozen=True)
 class Timer:
-    """t_SAE(code) = t_replica + code * t_step, in ns from the wordline's half swing."""
+    """t_SAE(code) = t_replica + code * t_step, in ns from the wordline's half swing.
+
+    sigma_ns is the spread of t_SAE over replica and timer mismatch.
+    """
 
     replica_ns: float
     step_ns: float
+    sigma_ns: float = 0.0
 
     def sense_ns(self, code):
         return self.replica_ns + _code(code) * self.step_ns
@@ -77,11 +84,26 @@ def timer_from_codes(sense_ns):
     return Timer(replica_ns=float(replica), step_ns=float(step))
 
 
+def upper_sigma(sigma, degrees):
+    """The 95 % upper confidence bound on a standard deviation estimated with this many degrees of freedom."""
+    if degrees < 1:
+        raise ModelError(f"sigma bound: {degrees} degrees of freedom")
+    if not (math.isfinite(sigma) and sigma >= 0):
+        raise ModelError(f"sigma bound: {sigma!r} is not a spread")
+    return float(sigma * math.sqrt(degrees / chi2.ppf(1 - CONFIDENCE, degrees)))
+
+
 def split_sigma_mv(samples, time_ns):
     """Spread over cell mismatch of the split at one time, from each sample's own discharge line."""
     if len(samples) < 2:
         raise ModelError(f"split sigma: {len(samples)} samples, at least 2 needed")
     return float(np.std([sample.split_mv(time_ns) for sample in samples], ddof=1))
+
+
+def sense_sigma_ns(sense_ns):
+    """Spread of the sense-enable time over replica and timer mismatch samples."""
+    sense_ns = _numbers(sense_ns, "sense-enable samples", least=2)
+    return float(np.std(sense_ns, ddof=1))
 
 
 def offset_sigma_mv(offsets_mv):
@@ -94,16 +116,30 @@ def offset_sigma_mv(offsets_mv):
     return float(np.sqrt(np.mean(offsets_mv ** 2)))
 
 
-def bit_failure(split_mv, sigma_split_mv, sigma_offset_mv, sigma_noise_mv):
-    """p_bit = Phi(-split / sqrt(sigma_split^2 + sigma_offset^2 + sigma_noise^2))."""
-    sigmas = _numbers([sigma_split_mv, sigma_offset_mv, sigma_noise_mv], "sigmas", least=3)
+def total_sigma_mv(*sigmas_mv):
+    """Independent spreads of the split, in quadrature."""
+    sigmas = _numbers(sigmas_mv, "sigmas", least=1)
     if np.any(sigmas < 0):
         raise ModelError(f"sigmas must not be negative: {sigmas.tolist()}")
-    split_mv = _numbers([split_mv], "split")[0]
     sigma = math.sqrt(float(np.sum(sigmas ** 2)))
     if sigma == 0:
         raise ModelError("the split has no spread at all")
+    return sigma
+
+
+def bit_failure(split_mv, sigma_split_mv, sigma_offset_mv, sigma_noise_mv):
+    """p_bit = Phi(-split / sqrt(sigma_split^2 + sigma_offset^2 + sigma_noise^2))."""
+    sigma = total_sigma_mv(sigma_split_mv, sigma_offset_mv, sigma_noise_mv)
+    split_mv = _numbers([split_mv], "split")[0]
     return float(norm.cdf(-split_mv / sigma))
+
+
+def needed_z(target=TARGET_READ_FAILURE, bits=BITS):
+    """z that a bit needs so that a read of this many bits fails with the target probability."""
+    if not 0 < target < 1:
+        raise ModelError(f"target read failure {target!r} is not a probability")
+    p_bit = -math.expm1(math.log1p(-target) / bits)
+    return float(norm.isf(p_bit))
 
 
 def read_failure(p_bit, bits=BITS):
@@ -145,10 +181,17 @@ def write_margin_sigmas(margins_ns):
 
 @dataclass(frozen=True)
 class Column:
-    """One read path: its nominal discharge and the discharges of its mismatch samples."""
+    """One read path, with times from its own wordline (WL for a '1', RWL for a '0').
+
+    nominal is the bitline split of the nominal run, latch the split at the sense latch's inputs
+    of the same run, samples the latch splits of the mismatch samples, and lead_ns the time from
+    WL to this path's wordline.
+    """
 
     nominal: Discharge
+    latch: Discharge
     samples: tuple
+    lead_ns: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -166,19 +209,47 @@ class Model:
             if not (math.isfinite(value) and value >= 0):
                 raise ModelError(f"model: sigma {value!r} is not a spread")
 
+    def _time(self, code, value):
+        return self.timer.sense_ns(code) - self.columns[value].lead_ns
+
     def split_mv(self, code, value):
-        return self.columns[value].nominal.split_mv(self.timer.sense_ns(code))
+        """Bitline split at SAE, the figure that the specification names."""
+        return self.columns[value].nominal.split_mv(self._time(code, value))
+
+    def latch_split_mv(self, code, value):
+        """Split at the sense latch's inputs at SAE, the figure that decides the read."""
+        return self.columns[value].latch.split_mv(self._time(code, value))
 
     def split_sigma_mv(self, code, value):
-        return split_sigma_mv(self.columns[value].samples, self.timer.sense_ns(code))
+        """Cell mismatch spread of the latch split at SAE, at its upper confidence bound."""
+        samples = self.columns[value].samples
+        return upper_sigma(split_sigma_mv(samples, self._time(code, value)), len(samples) - 1)
+
+    def timing_sigma_mv(self, code, value):
+        """The spread of t_SAE turned into split by the latch's slope."""
+        return self.columns[value].latch.rate_mv_per_ns * self.timer.sigma_ns
+
+    def sigma_mv(self, code, value):
+        return total_sigma_mv(self.split_sigma_mv(code, value), self.timing_sigma_mv(code, value),
+                              self.offset_sigma_mv, self.noise_mv)
+
+    def z(self, code, value):
+        return self.latch_split_mv(code, value) / self.sigma_mv(code, value)
+
+    def needed_split_mv(self, code, value, target=TARGET_READ_FAILURE):
+        """Latch split at which a read of every bit of this value fails with the target probability."""
+        return needed_z(target, self.bits) * self.sigma_mv(code, value)
 
     def bit_failure(self, code, value):
-        return bit_failure(self.split_mv(code, value), self.split_sigma_mv(code, value),
-                           self.offset_sigma_mv, self.noise_mv)
+        return float(norm.cdf(-self.z(code, value)))
 
     def worst(self, code):
         """The value whose read fails more often at this code."""
-        return max(VALUES, key=lambda value: self.bit_failure(code, value))
+        return min(VALUES, key=lambda value: self.z(code, value))
+
+    def beyond_bound(self, code):
+        """True where z passes the z that the target needs, so the Gaussian tail is no figure."""
+        return self.z(code, self.worst(code)) > needed_z(TARGET_READ_FAILURE, self.bits)
 
     def read_failure(self, code):
         return read_failure(self.bit_failure(code, self.worst(code)), self.bits)
@@ -188,21 +259,31 @@ class Model:
         return [self.bit_failure(code, self.worst(code)) for code in CODES]
 
 
-def build(sense_ns, nominal, samples, offsets_mv, noise_mv):
+def build(sense_ns, nominal, latch, samples, sample_sense_ns, leads_ns, offsets_mv, noise_mv):
     """The model from its block runs.
 
-    sense_ns: {code: SAE time} of the nominal column run
-    nominal: {'one': (time_ns, split_mv), 'zero': ...} of the nominal run, over the codes' window
-    samples: a list of such dicts, one for each cell mismatch sample
+    sense_ns: {code: SAE time from WL} of the nominal column run
+    nominal, latch: {'one': (time_ns, split_mv), 'zero': ...} of the nominal run over the codes'
+    window, on the bitlines and at the latch's inputs, with times from each value's own wordline
+    samples: a list of latch dicts such as latch, one for each mismatch sample
+    sample_sense_ns: SAE time of each mismatch sample at one code, from its own WL
+    leads_ns: {'one': 0, 'zero': RWL after WL} of the nominal run
     """
-    timer = timer_from_codes(sense_ns)
+    for name, count in (("mismatch samples", len(samples)), ("sense-enable samples", len(sample_sense_ns)),
+                        ("offset samples", len(offsets_mv))):
+        if count < LEAST_SAMPLES:
+            raise ModelError(f"model: {count} {name}, at least {LEAST_SAMPLES} needed")
+    line = timer_from_codes(sense_ns)
+    timer = Timer(replica_ns=line.replica_ns, step_ns=line.step_ns,
+                  sigma_ns=upper_sigma(sense_sigma_ns(sample_sense_ns), len(sample_sense_ns) - 1))
     columns = {}
     for value in VALUES:
         try:
-            line = fit_discharge(*nominal[value])
-            lines = tuple(fit_discharge(*sample[value]) for sample in samples)
+            columns[value] = Column(nominal=fit_discharge(*nominal[value]), latch=fit_discharge(*latch[value]),
+                                    samples=tuple(fit_discharge(*sample[value]) for sample in samples),
+                                    lead_ns=float(leads_ns[value]))
         except KeyError:
             raise ModelError(f"model: no '{value}' column in the column run")
-        columns[value] = Column(nominal=line, samples=lines)
-    return Model(timer=timer, columns=columns, offset_sigma_mv=offset_sigma_mv(offsets_mv),
-                 noise_mv=float(noise_mv))
+    offsets = _numbers(offsets_mv, "offsets", least=2)
+    return Model(timer=timer, columns=columns,
+                 offset_sigma_mv=upper_sigma(offset_sigma_mv(offsets), offsets.size), noise_mv=float(noise_mv))

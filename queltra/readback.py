@@ -47,6 +47,8 @@ class Read:
     word: int
     access_ns: tuple  # per bit, None where untimed
     untimed: tuple  # correct bits with no crossing, which leave the read unmeasured
+    earliest_ns: float = None  # first change of any bit after the clock, None where none changed
+    extra_crossings: int = 0  # crossings beyond the one that takes each bit to its sampled level
 
     @property
     def errors(self):
@@ -60,6 +62,17 @@ class Read:
 @dataclass(frozen=True)
 class Readback:
     reads: tuple
+    stray_changes: tuple = ()  # (ns, bit) of every change of Q outside a read after the first read
+
+    @property
+    def glitches(self):
+        return sum(read.extra_crossings for read in self.reads)
+
+    @property
+    def earliest_ns(self):
+        """Earliest change of Q after a read's clock edge, over every read but the first, or None."""
+        found = [read.earliest_ns for read in self.reads[1:] if read.earliest_ns is not None]
+        return min(found, default=None)
 
     @property
     def errors(self):
@@ -93,7 +106,10 @@ class Readback:
     def figures(self):
         """The figure lines a bench prints, and the reason the run fails, or None."""
         lines = [f"errors = {self.errors}", f"reads_measured = {self.reads_measured}",
-                 f"reads_expected = {self.reads_expected}"]
+                 f"reads_expected = {self.reads_expected}", f"q_glitches = {self.glitches}",
+                 f"q_stray_changes = {len(self.stray_changes)}"]
+        if self.earliest_ns is not None:
+            lines.append(f"q_earliest_ns = {self.earliest_ns:.4f}")
         # the errors figure fails its row, and a wrong bit leaves no access time to judge
         if self.errors:
             return lines, None
@@ -190,14 +206,15 @@ def read_sequence(path):
 
 
 def measure(waveform, accesses, vdd, period_ns=pattern.PERIOD_NS):
-    """Sample and time every read of accesses in waveform."""
+    """Sample and time every read of accesses in waveform, and find every change of Q outside the reads."""
     threshold = vdd / 2
     time = waveform.time_ns
     clock_edges = crossings(time, waveform.clock, threshold, rising=True)
     toward = [(crossings(time, values, threshold, rising=False),
                crossings(time, values, threshold, rising=True)) for values in waveform.bits]
+    changes = [np.sort(np.concatenate(pair)) for pair in toward]
 
-    reads = []
+    reads, windows = [], []
     for number, (edge, expected) in enumerate(pattern.reads(accesses)):
         # clock at the macro pin, after the bench's input buffer
         start = edge - CLOCK_LOOKBACK_NS
@@ -210,11 +227,21 @@ def measure(waveform, accesses, vdd, period_ns=pattern.PERIOD_NS):
         if sample > time[-1]:
             raise TruncatedError(f"waveform ends at {time[-1]:.3f} ns, before the sample of read {number} "
                                  f"at {sample:.3f} ns")
+        windows.append((clock, sample))
 
-        word, access, untimed = 0, [], []
+        word, access, untimed, earliest, extra = 0, [], [], None, 0
         for bit, values in enumerate(waveform.bits):
             level = int(np.interp(sample, time, values) > threshold)
             word |= level << bit
+
+            # one crossing takes a bit to a new level; any more is a glitch, and a bit that ends
+            # where it started must not cross at all
+            inside = changes[bit][(changes[bit] >= clock) & (changes[bit] <= sample)]
+            if inside.size:
+                first = float(inside[0]) - clock
+                earliest = first if earliest is None else min(earliest, first)
+            extra += inside.size - (inside.size % 2)
+
             if level != (expected >> bit) & 1:
                 access.append(None)
                 continue
@@ -225,8 +252,16 @@ def measure(waveform, accesses, vdd, period_ns=pattern.PERIOD_NS):
             # the first read follows power-up, so a bit may already hold its value
             if crossing is None and number > 0:
                 untimed.append(bit)
-        reads.append(Read(number, edge, expected, clock, word, tuple(access), tuple(untimed)))
-    return Readback(tuple(reads))
+        reads.append(Read(number, edge, expected, clock, word, tuple(access), tuple(untimed), earliest, extra))
+
+    # after the first read Q is defined, and it may move only inside a read
+    stray = []
+    if windows:
+        for bit, times in enumerate(changes):
+            for moment in times[times > windows[0][1]]:
+                if not any(clock <= moment <= sample for clock, sample in windows):
+                    stray.append((float(moment), bit))
+    return Readback(tuple(reads), tuple(sorted(stray)))
 
 
 def measure_run(folder, vdd):

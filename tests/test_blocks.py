@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from queltra import blocks
+from queltra import blocks, model
 from queltra.blocks import BlockError, Setup
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -117,12 +117,17 @@ def test_writes_refuse_garbled_runs():
 def write_trace(path, vdd=1.2, sense_at=1.4, names=None):
     time = np.linspace(0, 2e-9, 201)
     wordline = np.clip((time - 1.0e-9) / 0.1e-9 * vdd, 0, vdd)
+    read_wordline = np.clip((time - 1.05e-9) / 0.1e-9 * vdd, 0, vdd)
     sense = np.clip((time - sense_at * 1e-9) / 0.05e-9 * vdd, 0, vdd)
-    # the bitlines fall at 1 mV/ps from the wordline's half swing at 1.05 ns; the 1 column reads
-    # right and the 0 column, whose BLB falls, reads wrong
-    falling = vdd - np.clip((time - 1.05e-9) * 1e12 * 1e-3, 0, vdd)
+
+    # the 1 column's BLB falls at 1 mV/ps from WL's half swing at 1.05 ns, the 0 column's BL from
+    # RWL's at 1.10 ns; the latch inputs follow at half that rate, 20 ps later
+    def falling(start, rate=1e-3):
+        return vdd - np.clip((time - start) * 1e12 * rate, 0, vdd)
+
     high = np.full_like(time, vdd)
-    columns = [time, wordline, sense, high, falling, high, falling, high, high * 0]
+    columns = [time, wordline, read_wordline, sense, high, falling(1.05e-9), falling(1.10e-9), high, high, high * 0,
+               high, falling(1.07e-9, 0.5e-3), falling(1.12e-9, 0.5e-3), high]
     names = names or ["time"] + [f"v({net})" for net in blocks.COLUMN_PROBES]
     lines = [" ".join(names)] + [" ".join(f"{value:.8e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
@@ -132,11 +137,25 @@ def write_trace(path, vdd=1.2, sense_at=1.4, names=None):
 def test_trace_known_split(tmp_path):
     trace = blocks.read_trace(write_trace(tmp_path / "code0.txt"), 1.2)
     assert trace.wordline_ns == pytest.approx(1.05, abs=1e-6)
+    assert trace.lead_ns["zero"] == pytest.approx(0.05, abs=1e-6)
     assert trace.sense_ns == pytest.approx(0.375, abs=1e-6)
     split = trace.split_at(0.2)
     assert split["one"] == pytest.approx(200.0, rel=1e-3)
-    assert split["zero"] == pytest.approx(-200.0, rel=1e-3)
+    assert split["zero"] == pytest.approx(150.0, rel=1e-3)
     assert trace.q_one == pytest.approx(1.2) and trace.q_zero == pytest.approx(0.0)
+
+    # each value from its own wordline: both bitlines at 1 mV/ps from zero, both latches at 0.5 mV/ps from 20 ps
+    grid = np.linspace(0.1, 0.3, 5)
+    bitlines = trace.points(grid, trace.split_mv, trace.lead_ns)
+    latches = trace.points(grid, trace.latch_mv, trace.lead_ns)
+    for value in ("one", "zero"):
+        fitted = model.fit_discharge(*bitlines[value])
+        assert fitted.rate_mv_per_ns == pytest.approx(1000.0, rel=1e-3)
+        assert fitted.start_ns == pytest.approx(0.0, abs=1e-3)
+        fitted = model.fit_discharge(*latches[value])
+        assert fitted.rate_mv_per_ns == pytest.approx(500.0, rel=1e-3)
+        assert fitted.start_ns == pytest.approx(0.02, abs=1e-3)
+    assert bitlines["zero"][0][0] == pytest.approx(0.05, abs=1e-6)
 
 
 def test_trace_without_sense_enable(tmp_path):

@@ -120,50 +120,95 @@ def test_write_failure_refuses(margins, unfinished):
         model.write_failure(margins, unfinished)
 
 
-def synthetic(one_rates=(900.0, 1100.0), offsets=(10.0, -10.0), noise=0.0):
-    sense = {0: 0.30, 7: 0.44}
-    nominal = {"one": line(1000.0, 0.1), "zero": line(2000.0, 0.0)}
-    samples = [{"one": line(rate, 0.1), "zero": line(2000.0, 0.0)} for rate in one_rates]
-    return model.build(sense, nominal, samples, list(offsets), noise)
+# chi-square quantiles at 5 % from a printed table, for the 95 % upper bounds on a sigma
+CHI2_LOW_29 = 17.708
+CHI2_LOW_30 = 18.493
+
+
+def synthetic(one_rates=(450.0, 550.0), offsets=(10.0, -10.0), noise=0.0, sense=(0.40, 0.42), lead=0.05,
+              count=model.LEAST_SAMPLES // 2, swap=False):
+    """A model whose '1' is the weaker read, or the '0' with swap; each listed value repeats count times."""
+    weak, strong = ("zero", "one") if swap else ("one", "zero")
+    nominal = {weak: line(1000.0, 0.1), strong: line(2000.0, 0.0)}
+    latch = {weak: line(500.0, 0.1), strong: line(1000.0, 0.0)}
+    samples = [{weak: line(rate, 0.1), strong: line(1000.0, 0.0)} for rate in one_rates for _ in range(count)]
+    leads = {weak: 0.0, strong: lead}
+    return model.build({0: 0.30, 7: 0.44}, nominal, latch, samples, [t for t in sense for _ in range(count)],
+                       leads, [offset for offset in offsets for _ in range(count)], noise)
+
+
+def test_upper_sigma_known_answers():
+    assert model.upper_sigma(1.0, 29) == pytest.approx(math.sqrt(29 / CHI2_LOW_29), rel=1e-4)
+    assert model.upper_sigma(2.0, 30) == pytest.approx(2 * math.sqrt(30 / CHI2_LOW_30), rel=1e-4)
+    assert model.upper_sigma(2.0, 30) > 2.0
+    with pytest.raises(ModelError):
+        model.upper_sigma(1.0, 0)
+    with pytest.raises(ModelError):
+        model.upper_sigma(-1.0, 29)
+
+
+def test_needed_z_known_answers():
+    # 1e-12 over 16 bits is 6.25e-14 a bit
+    z = model.needed_z(1e-12, 16)
+    assert 0.5 * math.erfc(z / math.sqrt(2)) == pytest.approx(6.25e-14, rel=1e-6)
+    assert z == pytest.approx(7.411, abs=1e-3)
+    assert model.needed_z(1e-12, 1) == pytest.approx(7.034, abs=1e-3)
+    assert model.needed_z(1e-12, 1) < z
+    with pytest.raises(ModelError):
+        model.needed_z(0.0)
 
 
 def test_model_known_answers():
     built = synthetic()
+
+    # bitline and latch splits from each value's own wordline: the '0' starts 0.05 ns after WL
     assert built.split_mv(0, "one") == pytest.approx(200.0)
     assert built.split_mv(7, "one") == pytest.approx(340.0)
-    assert built.split_mv(0, "zero") == pytest.approx(600.0)
-    assert built.split_sigma_mv(0, "one") == pytest.approx(20 * math.sqrt(2))
-    assert built.split_sigma_mv(0, "zero") == pytest.approx(0.0, abs=1e-9)
+    assert built.split_mv(0, "zero") == pytest.approx(500.0)
+    assert built.latch_split_mv(0, "one") == pytest.approx(100.0)
+    assert built.latch_split_mv(0, "zero") == pytest.approx(250.0)
 
-    # one column: 200 mV against sqrt(800 + 100) = 30 mV
-    p_bit = 0.5 * math.erfc(200 / 30 / math.sqrt(2))
+    # spreads at their upper bounds: 90 and 110 mV at 0.3 ns, SAE at 0.40 and 0.42 ns, offsets of 10 mV
+    spread = 10 * math.sqrt(30 / 29)
+    split_sigma = spread * math.sqrt(29 / CHI2_LOW_29)
+    timing_sigma = 500 * 0.01 * math.sqrt(30 / 29) * math.sqrt(29 / CHI2_LOW_29)
+    offset_sigma = 10 * math.sqrt(30 / CHI2_LOW_30)
+    assert built.split_sigma_mv(0, "one") == pytest.approx(split_sigma, rel=1e-3)
+    assert built.timing_sigma_mv(0, "one") == pytest.approx(timing_sigma, rel=1e-3)
+    assert built.offset_sigma_mv == pytest.approx(offset_sigma, rel=1e-3)
+    sigma = math.sqrt(split_sigma ** 2 + timing_sigma ** 2 + offset_sigma ** 2)
+    assert built.z(0, "one") == pytest.approx(100 / sigma, rel=1e-3)
+    assert built.needed_split_mv(0, "one") == pytest.approx(7.411 * sigma, rel=1e-3)
+
+    p_bit = 0.5 * math.erfc(100 / sigma / math.sqrt(2))
     assert built.worst(0) == "one"
-    assert built.bit_failure(0, "one") == pytest.approx(p_bit, rel=1e-9)
-    assert built.read_failure(0) == pytest.approx(1 - (1 - p_bit) ** 16, rel=1e-6)
+    assert built.bit_failure(0, "one") == pytest.approx(p_bit, rel=1e-3)
+    assert built.read_failure(0) == pytest.approx(1 - (1 - p_bit) ** 16, rel=1e-3)
     assert built.read_failure(7) < built.read_failure(0)
+    assert not built.beyond_bound(0) and not built.beyond_bound(7)
+    assert synthetic(one_rates=(495.0, 505.0), offsets=(2.0, -2.0)).beyond_bound(7)
 
 
 def test_model_picks_the_weaker_column_in_either_order():
     weak_one = synthetic()
+    weak_zero = synthetic(swap=True)
     assert weak_one.worst(0) == "one"
-    sense = {0: 0.30, 7: 0.44}
-    nominal = {"one": line(2000.0, 0.0), "zero": line(1000.0, 0.1)}
-    samples = [{"one": line(2000.0, 0.0), "zero": line(rate, 0.1)} for rate in (900.0, 1100.0)]
-    weak_zero = model.build(sense, nominal, samples, [10.0, -10.0], 0.0)
     assert weak_zero.worst(0) == "zero"
-    assert weak_zero.read_failure(0) == pytest.approx(weak_one.read_failure(0), rel=1e-9)
+    assert weak_zero.z(0, "zero") == pytest.approx(weak_one.z(0, "one"), rel=1e-9)
 
 
 def test_model_refuses_missing_inputs():
-    sense = {0: 0.30, 7: 0.44}
-    with pytest.raises(ModelError):
-        model.build(sense, {"one": line(1000.0, 0.1)}, [], [10.0, -10.0], 0.0)
     with pytest.raises(ModelError):
         synthetic(noise=-1.0)
     with pytest.raises(ModelError):
-        synthetic(offsets=(10.0,))
+        synthetic(count=model.LEAST_SAMPLES // 2 - 1)
     with pytest.raises(ModelError):
-        synthetic(one_rates=(1000.0,)).split_sigma_mv(0, "one")
+        synthetic(offsets=(10.0,))
+    built = synthetic()
+    with pytest.raises(ModelError):
+        model.build({0: 0.30, 7: 0.44}, {"one": line(1000.0, 0.1)}, {"one": line(500.0, 0.1)},
+                    [{"one": line(500.0, 0.1)}] * 30, [0.4] * 30, {"one": 0.0}, [10.0, -10.0] * 15, 0.0)
+    assert built.z(0, "one") > 0
 
 
 def test_bit_failures_take_the_worse_value_at_each_code():

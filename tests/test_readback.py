@@ -129,6 +129,58 @@ def test_bouncing_bit_is_timed_at_its_last_crossing():
     assert bounced.read_access_ns == pytest.approx(4.45 + RAMP / 2, abs=TOLERANCE)
 
 
+# earliest change, glitches and stray changes of Q
+
+ALTERNATE = [Access(True, 0, 0x5555), Access(False, 0, 0x5555), Access(True, 1, 0xAAAA), Access(False, 1, 0xAAAA)]
+
+
+def with_pulse(waveform, bit, start, width=0.2):
+    """Q bit driven to its other level for width ns from start, and back."""
+    time, clock, bits = waveform
+    bits = bits.copy()
+    level = bits[bit][np.searchsorted(time, start)] > VDD / 2
+    inside = (time >= start) & (time <= start + width + RAMP)
+    shape = np.interp(time[inside], [start, start + RAMP, start + width, start + width + RAMP],
+                      [level, not level, not level, level])
+    bits[bit, inside] = VDD * shape
+    return time, clock, bits
+
+
+def test_earliest_change_known_answer():
+    result = measured(synthesize(ALTERNATE, lambda read, bit: 1.0 if bit == 5 else 1.5), ALTERNATE)
+    assert result.earliest_ns == pytest.approx(1.0, abs=TOLERANCE)
+    assert result.glitches == 0 and result.stray_changes == ()
+    lines, failure = result.figures()
+    assert "q_earliest_ns = 1.0000" in lines and "q_glitches = 0" in lines and failure is None
+
+
+@pytest.mark.parametrize("early, late", [(3, 9), (9, 3)])
+def test_earliest_change_wherever_it_sits(early, late):
+    delays = {early: 0.8, late: 2.0}
+    result = measured(synthesize(ALTERNATE, lambda read, bit: delays.get(bit, 1.4)), ALTERNATE)
+    assert result.earliest_ns == pytest.approx(0.8, abs=TOLERANCE)
+    assert result.read_access_ns == pytest.approx(2.0, abs=TOLERANCE)
+
+
+def test_glitch_inside_a_read_is_counted():
+    clean = measured(synthesize(ALTERNATE), ALTERNATE)
+    edge = clean.reads[1].clock_ns
+    result = measured(with_pulse(synthesize(ALTERNATE), 7, edge + 0.4), ALTERNATE)
+    assert result.glitches == 2
+    assert result.earliest_ns == pytest.approx(0.4 + RAMP / 2, abs=TOLERANCE)
+    assert result.errors == 0
+
+
+def test_change_during_a_write_is_stray():
+    clean = measured(synthesize(ALTERNATE), ALTERNATE)
+    write_edge = clean.reads[0].clock_ns + PERIOD
+    result = measured(with_pulse(synthesize(ALTERNATE), 2, write_edge + 1.0), ALTERNATE)
+    assert [bit for _, bit in result.stray_changes] == [2, 2]
+    assert result.stray_changes[0][0] == pytest.approx(write_edge + 1.0 + RAMP / 2, abs=TOLERANCE)
+    assert result.glitches == 0 and result.errors == 0
+    assert "q_stray_changes = 2" in result.figures()[0]
+
+
 # errors and unmeasured reads
 
 def test_wrong_bit_is_one_error():
