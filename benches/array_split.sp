@@ -1,23 +1,26 @@
-array_split: read of one row of the extracted 16 x 16 array, wordlines through kit buffers
+array_split: reads of rows 0 and 1 of the extracted 16 x 16 array, every bitline timed
 .include ../netlist/queltra_array.spice
 .include ../build/netlist/queltra_bitcell.spice
 .include sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 
-* precharge released at 1 ns, row 0 read from 1.5 ns
-vpreb preb_in 0 pwl(0 0 1n 0 1.05n {vdd})
-vrow row_in 0 pwl(0 0 1.5n 0 1.55n {vdd})
+* precharge released at 1 ns for row 0 and at 3.5 ns for row 1
+vpreb preb_in 0 pwl(0 0 1n 0 1.05n {vdd} 2.4n {vdd} 2.45n 0 3.5n 0 3.55n {vdd})
+vrow0 row0_in 0 pwl(0 0 1.5n 0 1.55n {vdd} 2.3n {vdd} 2.35n 0)
+vrow1 row1_in 0 pwl(0 0 4n 0 4.05n {vdd})
 Xbpreb PREB preb_in vdd 0 sg13g2_buf_4
-Xbwl WL0 row_in vdd 0 sg13g2_buf_8
-Xbrwl RWL0 row_in vdd 0 sg13g2_buf_8
+Xbwl0 WL0 row0_in vdd 0 sg13g2_buf_8
+Xbrwl0 RWL0 row0_in vdd 0 sg13g2_buf_8
+Xbwl1 WL1 row1_in vdd 0 sg13g2_buf_8
+Xbrwl1 RWL1 row1_in vdd 0 sg13g2_buf_8
 
 * other rows idle, FB high everywhere
 xarray
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ WL0 WL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ RWL0 RWL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd 0 queltra_array
 
@@ -88,8 +91,10 @@ Xload_blb14 load_blb14 BLB14 vdd 0 sg13g2_inv_1
 Xload_bl15 load_bl15 BL15 vdd 0 sg13g2_inv_1
 Xload_blb15 load_blb15 BLB15 vdd 0 sg13g2_inv_1
 
-* checkerboard, '1' where row plus column is odd, so r0c15 reads 1 and r0c14 reads 0;
-* the run starts from these levels (uic), because the operating point fails at ss_cold
+* Checkerboard, '1' where row plus column is odd. Every column's falling line then
+* sits next to a neighbour's reference line, and rows 0 and 1 between them time
+* every BL and BLB. The run starts from these levels (uic), because the operating
+* point fails at ss_cold.
 .ic v(xarray.xr0c0_q)=0 v(xarray.xr0c0_qb)={vdd} v(xarray.xr0c1_q)={vdd} v(xarray.xr0c1_qb)=0 v(xarray.xr0c2_q)=0 v(xarray.xr0c2_qb)={vdd} v(xarray.xr0c3_q)={vdd} v(xarray.xr0c3_qb)=0 v(xarray.xr0c4_q)=0 v(xarray.xr0c4_qb)={vdd} v(xarray.xr0c5_q)={vdd} v(xarray.xr0c5_qb)=0 v(xarray.xr0c6_q)=0 v(xarray.xr0c6_qb)={vdd} v(xarray.xr0c7_q)={vdd} v(xarray.xr0c7_qb)=0 v(xarray.xr0c8_q)=0 v(xarray.xr0c8_qb)={vdd} v(xarray.xr0c9_q)={vdd} v(xarray.xr0c9_qb)=0 v(xarray.xr0c10_q)=0 v(xarray.xr0c10_qb)={vdd} v(xarray.xr0c11_q)={vdd} v(xarray.xr0c11_qb)=0 v(xarray.xr0c12_q)=0 v(xarray.xr0c12_qb)={vdd} v(xarray.xr0c13_q)={vdd} v(xarray.xr0c13_qb)=0 v(xarray.xr0c14_q)=0 v(xarray.xr0c14_qb)={vdd} v(xarray.xr0c15_q)={vdd} v(xarray.xr0c15_qb)=0
 .ic v(xarray.xr1c0_q)={vdd} v(xarray.xr1c0_qb)=0 v(xarray.xr1c1_q)=0 v(xarray.xr1c1_qb)={vdd} v(xarray.xr1c2_q)={vdd} v(xarray.xr1c2_qb)=0 v(xarray.xr1c3_q)=0 v(xarray.xr1c3_qb)={vdd} v(xarray.xr1c4_q)={vdd} v(xarray.xr1c4_qb)=0 v(xarray.xr1c5_q)=0 v(xarray.xr1c5_qb)={vdd} v(xarray.xr1c6_q)={vdd} v(xarray.xr1c6_qb)=0 v(xarray.xr1c7_q)=0 v(xarray.xr1c7_qb)={vdd} v(xarray.xr1c8_q)={vdd} v(xarray.xr1c8_qb)=0 v(xarray.xr1c9_q)=0 v(xarray.xr1c9_qb)={vdd} v(xarray.xr1c10_q)={vdd} v(xarray.xr1c10_qb)=0 v(xarray.xr1c11_q)=0 v(xarray.xr1c11_qb)={vdd} v(xarray.xr1c12_q)={vdd} v(xarray.xr1c12_qb)=0 v(xarray.xr1c13_q)=0 v(xarray.xr1c13_qb)={vdd} v(xarray.xr1c14_q)={vdd} v(xarray.xr1c14_qb)=0 v(xarray.xr1c15_q)=0 v(xarray.xr1c15_qb)={vdd}
 .ic v(xarray.xr2c0_q)=0 v(xarray.xr2c0_qb)={vdd} v(xarray.xr2c1_q)={vdd} v(xarray.xr2c1_qb)=0 v(xarray.xr2c2_q)=0 v(xarray.xr2c2_qb)={vdd} v(xarray.xr2c3_q)={vdd} v(xarray.xr2c3_qb)=0 v(xarray.xr2c4_q)=0 v(xarray.xr2c4_qb)={vdd} v(xarray.xr2c5_q)={vdd} v(xarray.xr2c5_qb)=0 v(xarray.xr2c6_q)=0 v(xarray.xr2c6_qb)={vdd} v(xarray.xr2c7_q)={vdd} v(xarray.xr2c7_qb)=0 v(xarray.xr2c8_q)=0 v(xarray.xr2c8_qb)={vdd} v(xarray.xr2c9_q)={vdd} v(xarray.xr2c9_qb)=0 v(xarray.xr2c10_q)=0 v(xarray.xr2c10_qb)={vdd} v(xarray.xr2c11_q)={vdd} v(xarray.xr2c11_qb)=0 v(xarray.xr2c12_q)=0 v(xarray.xr2c12_qb)={vdd} v(xarray.xr2c13_q)={vdd} v(xarray.xr2c13_qb)=0 v(xarray.xr2c14_q)=0 v(xarray.xr2c14_qb)={vdd} v(xarray.xr2c15_q)={vdd} v(xarray.xr2c15_qb)=0
@@ -108,37 +113,73 @@ Xload_blb15 load_blb15 BLB15 vdd 0 sg13g2_inv_1
 .ic v(xarray.xr15c0_q)={vdd} v(xarray.xr15c0_qb)=0 v(xarray.xr15c1_q)=0 v(xarray.xr15c1_qb)={vdd} v(xarray.xr15c2_q)={vdd} v(xarray.xr15c2_qb)=0 v(xarray.xr15c3_q)=0 v(xarray.xr15c3_qb)={vdd} v(xarray.xr15c4_q)={vdd} v(xarray.xr15c4_qb)=0 v(xarray.xr15c5_q)=0 v(xarray.xr15c5_qb)={vdd} v(xarray.xr15c6_q)={vdd} v(xarray.xr15c6_qb)=0 v(xarray.xr15c7_q)=0 v(xarray.xr15c7_qb)={vdd} v(xarray.xr15c8_q)={vdd} v(xarray.xr15c8_qb)=0 v(xarray.xr15c9_q)=0 v(xarray.xr15c9_qb)={vdd} v(xarray.xr15c10_q)={vdd} v(xarray.xr15c10_qb)=0 v(xarray.xr15c11_q)=0 v(xarray.xr15c11_qb)={vdd} v(xarray.xr15c12_q)={vdd} v(xarray.xr15c12_qb)=0 v(xarray.xr15c13_q)=0 v(xarray.xr15c13_qb)={vdd} v(xarray.xr15c14_q)={vdd} v(xarray.xr15c14_qb)=0 v(xarray.xr15c15_q)=0 v(xarray.xr15c15_qb)={vdd}
 
 .control
-save v(vdd) v(WL0) v(BL14) v(BLB14) v(BL15) v(BLB15)
-tran 10p 2.5n uic
+save v(vdd) v(WL0) v(WL1) v(BL0) v(BLB0) v(BL1) v(BLB1) v(BL2) v(BLB2) v(BL3) v(BLB3) v(BL4) v(BLB4) v(BL5) v(BLB5) v(BL6) v(BLB6) v(BL7) v(BLB7) v(BL8) v(BLB8) v(BL9) v(BLB9) v(BL10) v(BLB10) v(BL11) v(BLB11) v(BL12) v(BLB12) v(BL13) v(BLB13) v(BL14) v(BLB14) v(BL15) v(BLB15)
+tran 10p 5n uic
 
-* far end of the row, timed from the wordline at the driver
-let split_one = v(BL15) - v(BLB15)
-let split_zero = v(BLB14) - v(BL14)
 let half = 0.5 * v(vdd)[0]
+let split_one_ps = 0
+let split_zero_ps = 0
+let slowest_ps = 0
+let worst_column = -1
+let reference_droop_mv = 0
+let lost = 0
 
-* a failed meas keeps the value it had, so each starts below zero
-let t_wordline = -1
-let t_one = -1
-let t_zero = -1
-meas tran t_wordline when v(WL0)=$&half rise=1
-meas tran t_one when split_one=0.1 rise=1 td=1.2n
-meas tran t_zero when split_zero=0.1 rise=1 td=1.2n
+* Row 0 first, then row 1, and bit is the value read from column 0, flipping each
+* column. The reference line's droop is its fall below its precharged level
+* while the wordline is up (0.7 ns).
+foreach row 0 1
+  let t_wordline = -1
+  meas tran t_wordline when v(WL$row)=$&half rise=1
+  if t_wordline < 0
+    let lost = lost + 1
+  end
+  let t_quiet = 1.5e-9 + 2.5e-9 * $row
+  let t_late = t_wordline + 0.7e-9
+  let bit = $row
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let split = (2 * bit - 1) * (v(BL$column) - v(BLB$column))
+    let reference = bit * v(BL$column) + (1 - bit) * v(BLB$column)
 
-* Both pairs must start equal once precharge lets go, or the split is not
-* the cell's own.
-meas tran start_one find split_one at=1.5n
-meas tran start_zero find split_zero at=1.5n
-if abs(start_one) < 0.01 & abs(start_zero) < 0.01
-  if t_wordline > 0 & t_one > t_wordline
-    let split_one_ps = (t_one - t_wordline) * 1e12
-    echo "split_one_ps = $&split_one_ps"
+    * a failed meas keeps the value it had, so each starts below zero
+    let t_split = -1
+    let start = 1
+    meas tran start find split at=$&t_quiet
+    meas tran t_split when split=0.1 rise=1 td=$&t_wordline
+    if abs(start) > 0.01 | t_split < t_wordline
+      let lost = lost + 1
+      echo "column $column, row $row: no split"
+    else
+      meas tran reference_start find reference at=$&t_quiet
+      meas tran reference_low min reference from=$&t_wordline to=$&t_late
+      let split_ps = (t_split - t_wordline) * 1e12
+      let droop_mv = (reference_start - reference_low) * 1e3
+      echo "column $column, row $row, bit $&bit: $&split_ps ps, reference droop $&droop_mv mV"
+      if bit > 0.5 & split_ps > split_one_ps
+        let split_one_ps = split_ps
+      end
+      if bit < 0.5 & split_ps > split_zero_ps
+        let split_zero_ps = split_ps
+      end
+      if split_ps > slowest_ps
+        let slowest_ps = split_ps
+        let worst_column = $column
+      end
+      if droop_mv > reference_droop_mv
+        let reference_droop_mv = droop_mv
+      end
+    end
+    let bit = 1 - bit
   end
-  if t_wordline > 0 & t_zero > t_wordline
-    let split_zero_ps = (t_zero - t_wordline) * 1e12
-    echo "split_zero_ps = $&split_zero_ps"
-  end
+end
+
+* no figure unless every line was precharged and split
+if lost = 0
+  echo "split_one_ps = $&split_one_ps"
+  echo "split_zero_ps = $&split_zero_ps"
+  echo "worst_column = $&worst_column"
+  echo "reference_droop_mv = $&reference_droop_mv"
 else
-  echo "bitlines not precharged, no split figure"
+  echo "$&lost lines without a split, no figure"
 end
 .endc
 .end

@@ -50,6 +50,7 @@ meas tran far_one find v(xarray.xr15c15.q) at=20n
 meas tran far_zero find v(xarray.xr15c0.q) at=20n
 let level = v(vdd)[0]
 if corner_one > 0.8 * level & far_one > 0.8 * level & corner_zero < 0.2 * level & far_zero < 0.2 * level
+  * the dummy ring has no devices, so all the current is the 256 cells'
   let per_bit = -1e12 * (supply + bitlines_true + bitlines_bar) / 256
   let per_bit_vdd = -1e12 * supply / 256
   let per_bit_bitlines = -1e12 * (bitlines_true + bitlines_bar) / 256

@@ -19,20 +19,13 @@ def array_instances():
     return [line.split() for line in text.splitlines() if line.endswith("queltra_bitcell")]
 
 
-def test_array_netlist_has_every_cell_once():
-    cells = [fields for fields in array_instances() if not fields[0].startswith("Xdummy")]
+def test_array_netlist_has_every_cell_once_and_no_dummy():
+    cells = array_instances()
     names = [fields[0] for fields in cells]
     assert len(names) == len(set(names)) == pattern.WORDS * pattern.BITS
     for fields in cells:
         row, column = fields[0][2:].split("c")
         assert fields[1:8] == [f"BL{column}", f"BLB{column}", f"WL{row}", f"RWL{row}", f"FB{row}", "VDD", "VSS"]
-
-
-def test_array_dummies_touch_no_real_line():
-    dummies = [fields for fields in array_instances() if fields[0].startswith("Xdummy")]
-    assert len({fields[0] for fields in dummies}) == 2 * (pattern.WORDS + 2) + 2 * pattern.BITS
-    for fields in dummies:
-        assert fields[1:8] == ["VSS", "VSS", "VSS", "VDD", "VSS", "VDD", "VSS"]
 
 
 def test_array_ports_and_no_wire_loads():
