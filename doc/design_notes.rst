@@ -592,3 +592,49 @@ model bench at tt then gives 312.8 mV for a '1' and 560.0 mV for a '0' at code 1
 splits rise with it, by about 40 mV at code 0. The whole run on commit 0adca9e gave 12.893 % at tt
 (trimmed, code 1), and 14.0, 9.5, 8.1 and 17.5 % at ss_cold, ff_hot, sf_cold and fs_hot, where no
 row judges it.
+
+Bitlines at minimum spacing from their shields
+----------------------------------------------
+The first drawn array ran each bitline on Metal2 0.21 um from a grounded shield, which made about
+half of its wire load: 23.7 fF on BL and 23.2 fF on BLB, against 12.9 fF with no shield, where a
+neighbour's reference line drooped 75 mV (design review of the drawn array).
+
+Fix: each bitline leaves its contact by a Metal1 jog, a via1 and a Metal2 jog, and its column runs
+1.185 um from the edge shield and from the VSS column in the middle of the cell. RWL's via1 moved
+above its via2, so that RWL's Metal2 pad clears BL's jog, and the WL pad became its mirror image.
+BL fell to 17.2 fF and BLB to 14.8 fF (``signoff extract signoff/array.toml queltra_array``), and
+the slowest '1' split in the array fell from 241 to 209 ps at fs_hot (array_split, all 32 lines).
+BL stays 2.4 fF above BLB, mostly where its column passes over Q's Metal1 strap and where its jog
+passes RWL's pad. BL discharges through the '0' path, which carries 1.27 to 1.51 times the
+three-stack's current, so BL is the side that can carry more.
+
+Neighbour coupling through the Metal1 pads
+------------------------------------------
+The first extraction with the bitlines moved in still gave 0.36 fF between neighbouring BLs, as
+many as with the shields at minimum spacing, on a line of 16.6 fF in place of 23.7 fF. The
+coupling was never in Metal2: the Metal1 pads and jogs of two mirrored columns face each other
+0.61 um apart in every row, under a shield that is drawn in Metal2 only.
+
+Fix: a Metal1 shield between the pads, on a via1 to the Metal2 shield above it, with the jogs
+raised 0.055 um away from the FB line. BL rose by 0.6 fF and BLB by 0.4 fF, and Magic extracts no
+capacitor between neighbouring bitlines any more.
+The reference lines no longer fall below their precharged level during the read (array_split at
+tt, ss_cold, ff_hot and fs_hot), where they fell up to 4.98 mV at ff_hot before.
+
+A bitline column 1.50 um from the cell's edge in place of 1.285 um gave 17.5 fF, more, because it
+runs over more of Q's strap. One at 1.65 um ran into the second FB via position in the left dummy
+column and shorted FB to VSS, so extraction failed to match the schematic.
+
+Dummy contact without an endcap
+-------------------------------
+With the dummies drawn without Activ, their FB gate contact was first tied to VSS by a Metal1 stub
+from one side only. drc failed M1.c1 at all 52 such contacts, because a contact with no Metal1
+enclosure on three sides has no endcap. The stub now runs 0.05 um past the contact on its far side.
+
+Tie-row fault no longer caught
+------------------------------
+The planted fault dropped the tie row along the top edge. On the array without dummy Activ it
+passed drc (``signoff run signoff/array.toml --only drc`` on a patched copy), because the top
+tie row only guarded the dummy row's N+ Activ, and the top real row is 17.8 um from the next tie
+row. The fault now drops the p+ strip of the second tie row instead, which leaves the rows beside it
+20.4 um from a tie, and drc fails on LU.b.

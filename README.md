@@ -182,7 +182,7 @@ the kit's standard cells and is simulated at transistor level.
 | queltra_sense | cells/ | Pass gates onto a cross-coupled latch that decides on SAE, output latch on LATCH, output buffer |
 | queltra_repcell | cells/ | Bitcell devices with Q and FB tied high, always reading '1' through N3, N1 and N5 |
 | queltra_timer | cells/ | Replica detector, seven 24 fF steps switched onto its output by the decoded TRIM code, two-stage SAE driver |
-| queltra_array | netlist/, layout/ | 256 cells in a ring of 68 dummies; netlist typed out by `scripts/array.py`, layout drawn by `layout/queltra_array.tcl` |
+| queltra_array | netlist/, layout/ | 256 cells in a ring of 68 dummy sites without transistors; netlist typed out by `scripts/array.py`, layout drawn by `layout/queltra_array.tcl` |
 | queltra_ctrl | spice/ | Enable latch and gated clock, input latches, run state and self-timed read and write sequences |
 | queltra_decoder | spice/ | Four groups of four row drivers, each group's enables gated by A3 and A2 |
 | queltra_trim | rtl/ | Trim-search engine in synthesisable SystemVerilog, described in `doc/trim_engine.rst` |
@@ -210,27 +210,52 @@ applies.
 
 The array is drawn by `layout/queltra_array.tcl`, a Magic script that draws the cell once, mirrors
 it so that neighbours share contacts and wells, and places 18 x 18 sites: the 256 cells and a ring
-of 68 dummies whose RWL is tied to VDD, so that their storage nodes hold a state. Bitline pairs run
-on Metal2 between VSS shields, WL and RWL on Metal3 and FB on Metal1, and every port is labelled on
-metal at the array edge. Substrate ties run in four rows, at most 12 um from any N+ area.
+of 68 dummy sites. A dummy site keeps the wells, gates and metal of a cell but has no Activ, so it
+holds no transistor and every piece of it is tied to VSS (or to FB, under the FB line). Activ cut
+away under the gates only would leave islands below the kit's minimum Activ area. Bitline pairs run
+on Metal2, 1.185 um from the VSS shields on the column edges and from the VSS column in the middle
+of the cell. Each bitline leaves its contact by a short Metal1 and Metal2 jog, and a Metal1 shield
+on the Metal2 shield separates the pads of neighbouring columns. WL and RWL run on Metal3 and FB on
+Metal1, and FB climbs to Metal3 in the left dummy column. Every row line is labelled on Metal3 at the
+left edge and every bitline on Metal2 at the bottom edge. Substrate ties run in four rows, at most
+12 um from any N+ area. The kit's metal, Activ and GatPoly fill is blocked over the whole array
+(NoMetFiller, Activ:nofill, GatPoly:nofill), so the chip's fill cannot change the loads the array is
+signed off with.
 
-The capacitances below come from `signoff extract signoff/array.toml queltra_array`.
+The capacitances below are wire capacitances from `signoff extract signoff/array.toml
+queltra_array` (the devices' junctions come on top), for the present layout and for the one with
+the shields at minimum spacing.
 
-| Figure | Value |
-|---|---|
-| Cell pitch | 5.54 um along the wordlines, 3.80 um along the bitlines |
-| Array with dummies and ties | 101.7 um by 70.4 um, 7,161 um2 |
-| Extracted BL, BLB | 23.7 and 23.2 fF, 0.36 fF to the next column |
-| Extracted WL, RWL, FB | 23.8, 17.8 and 24.1 fF |
+| Figure | Present | Shields at minimum spacing |
+|---|---|---|
+| Cell pitch | 5.54 um along the wordlines, 3.80 um along the bitlines | same |
+| Array with dummies and ties | 101.7 um by 70.4 um, 7,161 um2 | same |
+| Transistors | 1,792 | 2,268 (476 in the dummy ring) |
+| Extracted BL | 17.2 fF in every column | 23.7 fF (24.5 fF in column 0) |
+| Extracted BLB | 14.8 fF | 23.2 fF |
+| To the next column's bitline | none extracted | 0.36 fF |
+| Extracted WL | 21.3 fF (21.9 fF in rows 0 and 15) | 23.8 fF (24.4 fF) |
+| Extracted RWL | 18.3 to 18.5 fF | 17.7 to 17.8 fF |
+| Extracted FB | 25.3 to 26.6 fF | 24.1 to 24.8 fF |
 
 ![drawn array](doc/queltra_array.png)
 
 `signoff/array.toml` judges the drawn array alone: the kit's DRC deck, LVS against the generated
-netlist, extraction, and the time for one cell of the extracted array to split its bitline pair by
-100 mV (at most 300 ps at tt, ss_cold, ff_hot and fs_hot). The kit's deck that its drc runs checks
-LU.b and the wide-metal spacing rules. The project keeps no script of its own for those two rules,
-because it writes no second copy of a check that the sign-off command makes, and that part of the
-specification stays on the pending list with this reason.
+netlist, extraction, and the array_split bench. That bench reads rows 0 and 1 of a checkerboard,
+so every column's falling line lies next to a neighbour's reference line and every BL and BLB is
+timed once. Its rows take the slowest column of each value.
+
+| Row | Limit | Present, worst corner | Shields at minimum spacing |
+|---|---|---|---|
+| split_time_one | at most 300 ps | 209 ps, fs_hot | 241 ps, fs_hot |
+| split_time_zero | at most 300 ps | 74.3 ps, fs_hot | 87.6 ps, fs_hot |
+| reference_droop | at most 5 mV | 0 mV, never below precharge | 4.98 mV, ff_hot |
+
+The split time runs from the wordline at its driver to 100 mV on the pair, and the droop is the
+reference line's fall below its precharged level during 0.7 ns of wordline. The kit's deck that
+the drc runs checks LU.b and the wide-metal spacing rules. The project keeps no script of its own
+for those two rules, because it writes no second copy of a check that the sign-off command makes,
+and that part of the specification stays on the pending list with this reason.
 
 ## Simulation
 
@@ -238,8 +263,8 @@ Every simulation uses ngspice with `reltol=1e-3`, the KLU solver and one thread,
 benches take at most a 0.1 ns step. A 0.2 ns step cut a run by 11 % but stopped the march at tt with
 "Timestep too small", and in the whole march at tt a 0.25 or 0.4 ns limit saved under 6 % of the
 Newton iterations and none of the time, because the switching of each access sets both (design
-notes). The whole macro with its bench has 4,348 PSP transistors, 476
-of them in the dummy ring, and the extracted array adds about 10,000 coupling capacitors. A
+notes). The whole macro with its bench has 3,872 PSP transistors, since the dummy ring holds none
+(it held 476), and the extracted array adds about 6,900 coupling capacitors. A
 four-access run (`signoff sim signoff/queltra.toml short --corner tt`) took 4 min 14 s on a
 machine shared with other runs, about 36 s a clock cycle, and each 64-access macro run takes about
 40 CPU-minutes. An iteration costs about 30 ms, almost all of it in the PSP devices. A 7 ns clock
@@ -268,7 +293,7 @@ write0 and leakage decks is tested against stand-in cells with a known answer
 | snm | deck and post | one cell in the read condition, two transfer curves | read_snm_mv |
 | offset | deck | sense amplifier, bisection of the input split | offset_mv |
 | leakage | deck | extracted array idle, checkerboard | leakage_pa |
-| array_split | deck | extracted array, one row read (array configuration) | split_one_ps, split_zero_ps |
+| array_split | deck | extracted array, rows 0 and 1 read, every bitline timed (array configuration) | split_one_ps, split_zero_ps, worst_column, reference_droop_mv |
 | ctrl | deck | control, decoder and precharge, each on its own supply (`signoff sim`, no row) | sequence gaps, energy per read, write and idle cycle |
 | short | deck and read-back | macro at code 7, two writes and two reads, ss_cold and fs_hot (row read_access_code7) | errors, reads_measured, read_access_ns |
 | trim_rtl | command | trim-search engine and a behavioural macro in Icarus, 75 searches | failures, unknown_outputs |
@@ -288,7 +313,7 @@ Four faults are planted, each a patch applied to a copy, and the run above caugh
 | Fault | Patch | Must fail |
 |---|---|---|
 | N5's gate tied to VDD, so a write-0 can never complete | `tests/faults/n5_gate_vdd.patch` | write0_nominal, one run at tt |
-| The top row of substrate ties dropped from the layout script | `tests/faults/missing_tie_row.patch` | drc of the array configuration |
+| The p+ strip of the second substrate tie row dropped from the layout script | `tests/faults/missing_tie_row.patch` | drc of the array configuration |
 | The trim-search engine keeps the first clean code without its guard step | `tests/faults/no_guard_step.patch` | logic_bench |
 | The left NMOS of the sense amplifier's latch pair at half width, so the model's offset rises | `tests/faults/sense_half_latch_device.patch` | predicted_read_failure, one run of the model bench at tt |
 
