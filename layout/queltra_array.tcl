@@ -264,7 +264,9 @@ for {set r 0} {$r < 16} {incr r} {
         set yh [expr {$oy + $high}]
         set x0 [expr {$layer eq "m1" ? 0.09 : -$edge}]
         rect $layer $x0 $yl $x1 $yh
-        set lines($name$r) [list m3 [expr {-$edge}] $yl [expr {0.20 - $edge}] $yh]
+        if {$layer eq "m3"} {
+            set lines($name$r) [list m3 [expr {-$edge}] $yl [expr {0.20 - $edge}] $yh]
+        }
     }
 
     set xv [expr {$k % 2 == 1 ? 0.50 : 1.85}]
