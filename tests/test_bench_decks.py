@@ -23,12 +23,11 @@ def test_leakage_known_current(tmp_path):
                 if line.upper().startswith("X"))
     figures = benchdeck.run("benches/leakage.sp", tmp_path,
                             ["leakage_cell.spice", "../../netlist/queltra_array.spice"])
-    # the dummy ring draws from VDD too, and its bitlines are tied off the ports
-    share = cells / 256
-    assert cells > 256
-    assert figures["leakage_vdd_pa"] == pytest.approx(100 * share, rel=0.02)
+    # the dummy ring holds no devices, so only the 256 cells draw from VDD
+    assert cells == 256
+    assert figures["leakage_vdd_pa"] == pytest.approx(100, rel=0.02)
     assert figures["leakage_bitlines_pa"] == pytest.approx(75, rel=0.02)
-    assert figures["leakage_pa"] == pytest.approx(100 * share + 75, rel=0.02)
+    assert figures["leakage_pa"] == pytest.approx(175, rel=0.02)
 
 
 def test_leakage_prints_nothing_when_the_data_is_lost(tmp_path):
