@@ -253,3 +253,155 @@ form.
      - Listed as pending with its reason: the kit's deck that signoff's drc runs checks both rules,
        and the project writes no second copy of a check that the sign-off command makes.
      - kit_rule_scripts on the pending list.
+
+Review of the drawn array, the model and the trim
+-------------------------------------------------
+
+The macro with its drawn array, model, engine and flow was read as a designer would, with short
+runs at single corners beside a whole sign-off run of the same revision (G1 to G16). The revised
+plan was read once more by one reviewer (Q1 to Q5). Figures of the runs that cover each finding
+are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ss_cold and code 1 the '1' bitline is 100 mV down 0.20 ns after WL, but SAE comes 0.49 ns
+       after WL. Code 0 gives 215 mV or more at every corner, so the search keeps code 1 whatever the
+       part, even with a 49 mV offset planted in the amplifier.
+     - the trim does no work, and access time is lost
+     - The replica fires earlier (its bitline's coupling bump clamped, a detector that trips nearer
+       VDD, its wordline ahead of the data wordlines), code 0 gives less split at the latch than
+       the search needs at tt, and the steps are sized so that the codes straddle the need.
+     - column and column_split rows on codes 0 and 7 at every corner; trimmed prints the code kept
+       at every corner.
+   * - G2
+     - LATCH comes 0.26 ns after SAE through a NAND2 and an inverter, so SAE to Q is 0.68 ns at
+       ss_cold.
+     - costs access time
+     - The output latch is transparent from RDEN and closes at the end of the read.
+     - read_access at every corner, read_access_code7 on the short bench.
+   * - G3
+     - The read wordlines stay up 1.1 to 2.4 ns after SAE, so one line of every column reaches
+       ground on every read.
+     - costs energy and cycle time
+     - The amplifier's pass gates isolate its latch at SAE, and the read wordlines fall one delay
+       cell after SAE.
+     - column_split prints the split the latch keeps at every corner; energy bench.
+   * - G4
+     - RBLB peaks at 1.765 V and dips to -0.482 V at ff_hot, over the 1.65 V that the kit's
+       process specification allows on a thin-oxide gate at 125 C, with the replica's junctions
+       forward-biased.
+     - reliability
+     - RBLB is held inside the rails, and every bitline's peak and dip is printed.
+     - column rows on the peak and dip of RBLB and the data bitlines at every corner.
+   * - G5
+     - The rows judge the bitline split, while the latch sees 60 to 70 % of it through the pass
+       gates.
+     - overstates margin once SAE moves earlier
+     - The column bench prints the split at the latch's inputs beside the bitline split, and the
+       model judges the latch's split. bitline_split stays on the bitlines.
+     - column bench; model bench (latch_split_code*_mv).
+   * - G6
+     - Energy is taken at code 7, and the idle figure holds the first access's setup.
+     - wrong figures
+     - Energy at the code the search keeps at tt, each access's window from its first input
+       change, idle energy from a quiet cycle.
+     - energy bench.
+   * - G7
+     - The sense amplifiers draw 21 to 30 uA through every write, because their pass gates stay
+       open while BLB is driven low.
+     - costs energy
+     - The pass gates close while WREN is high and reopen with precharge.
+     - energy bench per block.
+   * - G8
+     - The Metal2 shields at minimum spacing make half of each bitline's load.
+     - costs energy
+     - The bitlines are spaced from their shields, with Metal1 shields between neighbouring
+       columns' pads (BL 17.2 fF and BLB 14.8 fF, from 23.7 and 23.2 fF).
+     - array configuration (pex, array_split, reference_droop); energy bench.
+   * - G9
+     - The control's 21 kit latches are 378 of its 672 devices and its largest energy cost.
+     - costs energy and run time
+     - Latch rows as leaf cells with one clock pair each.
+     - energy bench per block.
+   * - G10
+     - The model's 2e-134 at code 1 came from 8 cell and 6 offset samples, with no bound on their
+       sigmas and no replica or timer mismatch.
+     - misleading figure
+     - 30 samples for each sigma, each taken at its 95 % upper confidence bound, the replica and
+       timer spread added to t_SAE, and z with the split that a 1e-12 read needs printed beside
+       each probability. Beyond that z the probability is printed as a bound.
+     - model bench (predicted_read_z) and its unit tests.
+   * - G11
+     - The model reads 17.5 % low for a '0' at fs_hot, and the recorded cause cannot explain it.
+     - model off at one corner
+     - The '0' is fitted from its own read wordline, RWL, and both wordlines are probed.
+     - trimmed prints model_split_error_pct at every corner; the cause is in the design notes.
+   * - G12
+     - The engine changes TRIM at the falling edge where CEN falls, 5 ns before an access.
+     - breaks the tester procedure
+     - A settling cycle with CEN high follows every code step, the first included.
+     - trim_rtl fails any TRIM change that is not between two rising edges with CEN high.
+   * - G13
+     - array_split times only column 15, beside the dummy column, so it cannot see coupling
+       between columns.
+     - blind check
+     - Two checkerboard rows are read and all 32 lines are timed, and the worst column and the
+       reference line's droop are printed.
+     - array configuration.
+   * - G14
+     - CI took 44 minutes on 8 cores and 126 minutes on 2.
+     - the run may not land
+     - function_typical judged on trimmed (the march leaves CI), every macro run prints its Newton
+       iterations, the dummy ring holds no devices, and fewer control devices.
+     - .ci/run prints its wall and CPU time; the README records both.
+   * - G15
+     - The macro's timing as a user needs it is not measured, and the engine's constraints
+       assume how long Q holds after an edge.
+     - a user cannot time the macro
+     - The read-back prints the earliest change of Q after each edge, which the engine's
+       constraints take. Setup, hold and the minimum period stay later work.
+     - trimmed (q_earliest_ns); a timing bench is later work.
+   * - G16
+     - The drawn array leaves the chip's fill free to change its loads, its row-line pins stop
+       short of the edge, and column 0's BL carries FB's via stacks.
+     - area and integration
+     - Pins on the array's edge, FB's stacks in the dummy column, and a fill blockage over the
+       array. A smaller cell is later work.
+     - array configuration (drc, lvs, pex).
+   * - Q1
+     - A replica wordline one stage ahead still leaves 0.37 ns from WL to SAE at ss_cold, and code
+       1 gives 267 to 276 mV.
+     - the trim does no work
+     - The rest comes from the replica side, as in G1.
+     - column bench at every corner.
+   * - Q2
+     - Once code 0 is below the need, one 22 mV step leaves the kept code near 87 to 109 mV, and
+       61 to 85 mV at 1.08 V and 125 C.
+     - breaks bitline_split and replay_split
+     - Steps of about 60 to 80 mV of split.
+     - column trim_step row; replay at every process.
+   * - Q3
+     - Pass gates that follow RDEN leave the latch holding its last decision, which pulls the next
+       read's bitline 0.25 to 0.35 V the wrong way.
+     - breaks reads
+     - The pass gates close during writes and reopen with precharge.
+     - trimmed at every corner (every bit flips on every read).
+   * - Q4
+     - The listed energy levers save 0.50 to 0.81 pJ where 0.91 pJ was needed.
+     - energy row at risk
+     - Budget of 2.75 pJ with about 0.25 pJ more from the control's sequencer.
+     - energy bench per block.
+   * - Q5
+     - A 0.25 ns step limit takes fewer iterations but more time, and a second energy run pushes
+       the 2-core run to about 102 minutes.
+     - CI budget at risk
+     - The step limit is dropped as a lever, and energy has one run, at the code kept.
+     - .ci/run on 2 cores and on 8.
