@@ -1,27 +1,37 @@
 vdd vdd 0 {vdd}
 
 * Each code's run starts from .ic with the lines precharged, in place of an operating point that
-* took half of the run in gmin stepping. Precharge ends at 0.6 ns, the enables rise about 0.1 ns
-* later through the control's gates, and the read ends at 1.8 ns.
-vpreb preb_in 0 pwl(0 0 0.6n 0 0.65n {vdd} 1.9n {vdd} 1.95n 0)
-vfire fire_in 0 pwl(0 0 0.65n 0 0.7n {vdd} 1.8n {vdd} 1.85n 0)
+* took half of the run in gmin stepping. Precharge ends at 0.6 ns and the enables rise about 0.1 ns
+* later through the control's gates. The read then ends as the control will end it: SAE through one
+* sg13g2_dlygate4sd1_1 takes fire down, RDEN and WLEN fall, LATCH follows RDEN down, and precharge
+* returns one more delay cell after RDEN.
+vpreb preb_in 0 pwl(0 0 0.6n 0 0.65n {vdd} 1.5n {vdd} 1.55n 0)
+vfire fire_in 0 pwl(0 0 0.65n 0 0.7n {vdd})
+vstart start_in 0 pwl(0 0 0.3n 0 0.35n {vdd})
 vtrim0 trim0_in 0 dc 0
 vtrim1 trim1_in 0 dc 0
 vtrim2 trim2_in 0 dc 0
 vlow low_in 0 0
-Xbuffer_preb PREB preb_in vdd 0 sg13g2_buf_8
 Xbuffer_fire fire fire_in vdd 0 sg13g2_buf_1
+Xbuffer_start START start_in vdd 0 sg13g2_buf_1
 Xbuffer_trim0 TRIM0 trim0_in vdd 0 sg13g2_buf_1
 Xbuffer_trim1 TRIM1 trim1_in vdd 0 sg13g2_buf_1
 Xbuffer_trim2 TRIM2 trim2_in vdd 0 sg13g2_buf_1
 Xbuffer_low LOW low_in vdd 0 sg13g2_buf_1
 
+* precharge held off until one delay cell after RDEN has fallen
+Xpreor preor preb_in rdend vdd 0 sg13g2_or2_1
+Xbuffer_preb PREB preor vdd 0 sg13g2_buf_8
+
 * the rest of the macro on PREB, estimated for 14 columns
 XcPREB PREB 0 cparasitic C=110f
 
-* WLEN and RDEN from the control's own gates and loads, so the data wordline leads the replica's
-* as in the ctrl bench; a bench buffer on each made them rise together
-Xfire fireb fire vdd vdd 0 sg13g2_nand2_2
+* WLEN and RDEN from the control's own gates and loads; fire ends once SAE has passed one delay
+* cell, and a flip-flop keeps it ended after SAE falls, as the control's run state does
+Xsaed saed SAE vdd 0 sg13g2_dlygate4sd1_1
+Xended ended saed vdd START vdd 0 sg13g2_dfrbpq_1
+Xgo go saed ended vdd 0 sg13g2_nor2_1
+Xfire fireb fire go vdd 0 sg13g2_nand2_2
 Xwlen WLEN fireb vdd vdd vdd 0 sg13g2_nand3_1
 Xrden RDEN fireb vdd vdd 0 sg13g2_nand2_1
 
@@ -108,19 +118,18 @@ Xrowload13 vdd vdd WL RWL FB vdd 0 queltra_bitcell
 Xreplica PREB WLEN RDEN RBLB vdd 0 queltra_replica
 Xtimer RBLB TRIM0 TRIM1 TRIM2 SAE vdd 0 queltra_timer
 
-* LATCH from SAE as the control makes it, with 14 more columns on it
-Xsaed saed SAE vdd 0 sg13g2_dlygate4sd2_1
-Xsaedb saedb saed vdd 0 sg13g2_inv_1
-Xlgate lgate RDEN saedb vdd 0 sg13g2_and2_1
-Xlatchb latchb SAE lgate vdd 0 sg13g2_nand2_2
+* LATCH rises with RDEN, so the output latch is transparent through the read, and falls after RDEN
+Xlatchb latchb RDEN fireb vdd 0 sg13g2_nor2b_1
 Xlatch LATCH latchb vdd 0 sg13g2_inv_8
+* 14 more columns
 XcLATCH LATCH 0 cparasitic C=50f
 
 * 14 more sense amplifiers (5.2 fF each at tt), the wire and the control's inputs on SAE
 XcSAE SAE 0 cparasitic C=95f
 
 .ic v(blone)={vdd} v(blbone)={vdd} v(blzero)={vdd} v(blbzero)={vdd} v(rblb)={vdd} v(xreplica.rbl)={vdd}
-.ic v(fire)=0 v(fireb)={vdd} v(preb)=0 v(wlen)=0 v(rden)=0 v(sae)=0 v(latch)=0 v(wl)=0 v(rwl)=0 v(fb)={vdd}
+.ic v(xreplica.rwlrepb)={vdd} v(xreplica.rwlrep)=0 v(saed)=0 v(xtimer.saeb)={vdd}
+.ic v(fire)=0 v(fireb)={vdd} v(go)={vdd} v(preb)=0 v(wlen)=0 v(rden)=0 v(sae)=0 v(latch)=0 v(wl)=0 v(rwl)=0 v(fb)={vdd}
 
 * each output starts on the value it must not read
 .ic v(xcolumnone.xsense.lat)=0 v(xcolumnone.xsense.latb)={vdd} v(xcolumnzero.xsense.lat)={vdd} v(xcolumnzero.xsense.latb)=0

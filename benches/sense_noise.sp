@@ -17,15 +17,17 @@ xrblb blbsource blb 0 rppd w=0.5u l=19u
 xcbl bl 0 cparasitic c=30f
 xcblb blb 0 cparasitic c=30f
 
-* SAE and LATCH low through their kit buffers, so the pass gates are on and the latch is off
+* SAE, WREN and LATCH low through their kit buffers, so the pass gates are on and the latch is off
 vsaein saein 0 0
 vlatchin latchin 0 0
+vwrenin wrenin 0 0
 xsaebuf sae saein vdd 0 sg13g2_buf_4
+xwrenbuf wren wrenin vdd 0 sg13g2_buf_1
 xlatchbuf latch latchin vdd 0 sg13g2_buf_4
 xcsae sae 0 cparasitic c=40f
 xclatch latch 0 cparasitic c=40f
 
-xsense bl blb sae latch q vdd 0 queltra_sense
+xsense bl blb sae wren latch q vdd 0 queltra_sense
 xflop flopq 0 q vdd vdd 0 sg13g2_dfrbpq_1
 xcq q 0 cparasitic c=10f
 

@@ -9,45 +9,51 @@ C {ipin.sym} -600 -370 0 0 {name=p1 lab=RWLREP}
 C {iopin.sym} -600 -340 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -600 -310 0 0 {name=p3 lab=VSS}
 T {bitcell devices and sizes, q tied to vdd and fb to vdd, so it always reads a 1 through n3, n1 and n5} -600 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 20 -370 0 0 {name=l46 lab=QB}
-C {lab_pin.sym} -20 -400 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 20 -400 0 0 {name=l48 lab=VDD}
-T {as the bitcell, off} 60 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=l49 lab=QB}
-C {lab_pin.sym} 20 -270 0 0 {name=l50 lab=NS}
-C {lab_pin.sym} -20 -300 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 20 -300 0 0 {name=l52 lab=VSS}
-T {as the bitcell} 60 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l53 lab=NS}
-C {lab_pin.sym} 20 -170 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} -20 -200 0 0 {name=l55 lab=VDD}
-C {lab_pin.sym} 20 -200 0 0 {name=l56 lab=VSS}
-T {as the bitcell} 60 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MP2 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 420 -370 0 0 {name=l58 lab=VDD}
-C {lab_pin.sym} 380 -400 0 0 {name=l59 lab=QB}
-C {lab_pin.sym} 420 -400 0 0 {name=l60 lab=VDD}
-T {as the bitcell, load on qb only} 460 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MN2 l=0.7u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -330 0 0 {name=l61 lab=VDD}
-C {lab_pin.sym} 420 -270 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 380 -300 0 0 {name=l63 lab=QB}
-C {lab_pin.sym} 420 -300 0 0 {name=l64 lab=VSS}
-T {as the bitcell, load on qb only} 460 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MN3 l=1.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 0 {name=l65 lab=RBLB}
-C {lab_pin.sym} 420 -170 0 0 {name=l66 lab=QB}
-C {lab_pin.sym} 380 -200 0 0 {name=l67 lab=RWLREP}
-C {lab_pin.sym} 420 -200 0 0 {name=l68 lab=VSS}
-T {as the bitcell: the copied access device} 460 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MN4 l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -130 0 0 {name=l69 lab=VDD}
-C {lab_pin.sym} 420 -70 0 0 {name=l70 lab=VDD}
-C {lab_pin.sym} 380 -100 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 420 -100 0 0 {name=l72 lab=VSS}
-T {as the bitcell, held off} 460 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=QB}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {as the bitcell, off} 60 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=QB}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=NS}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
+T {as the bitcell} 460 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=NS}
+C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 820 30 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
+T {as the bitcell} 860 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP2 l=0.7u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=QB}
+C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDD}
+T {as the bitcell, load on qb only} 1260 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN2 l=0.7u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=QB}
+C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VSS}
+T {as the bitcell, load on qb only} 1660 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN3 l=1.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=RBLB}
+C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=RWLREP}
+C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=QB}
+C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=VSS}
+T {as the bitcell: the copied access device} 2060 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN4 l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} -20 200 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 20 230 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 20 200 0 0 {name=l28 lab=VSS}
+T {as the bitcell, held off} 60 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPCLAMP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 380 200 0 0 {name=l30 lab=RWLREP}
+C {lab_pin.sym} 420 230 0 0 {name=l31 lab=RBLB}
+C {lab_pin.sym} 420 200 0 0 {name=l32 lab=VDD}
+T {holds rblb at vdd until the replica wordline is up, which clamps its coupling bump, and restores rblb once it falls} 460 130 0 0 0.2 0.2 {}

@@ -7,18 +7,19 @@ E {}
 C {iopin.sym} -600 -600 0 0 {name=p0 lab=BL}
 C {iopin.sym} -600 -570 0 0 {name=p1 lab=BLB}
 C {ipin.sym} -600 -540 0 0 {name=p2 lab=SAE}
+C {ipin.sym} -600 -390 0 0 {name=p7 lab=WREN}
 C {ipin.sym} -600 -510 0 0 {name=p3 lab=LATCH}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=Q}
 C {iopin.sym} -600 -450 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -600 -420 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPASSL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=BL}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=XL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=SL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {latch follows bl until sae, then is cut off from it} 60 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPASSR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=BLB}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=XR}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=SAE}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=SR}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VDD}
@@ -147,3 +148,15 @@ C {lab_pin.sym} 1580 600 0 0 {name=l90 lab=QB}
 C {lab_pin.sym} 1620 630 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1620 600 0 0 {name=l92 lab=VSS}
 T {drives a kit gate input and 10 fF} 1660 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MWRL l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l200 lab=BL}
+C {lab_pin.sym} -20 800 0 0 {name=l201 lab=WREN}
+C {lab_pin.sym} 20 830 0 0 {name=l202 lab=XL}
+C {lab_pin.sym} 20 800 0 0 {name=l203 lab=VDD}
+T {off while wren is high, so no current flows from the latch into a bitline driven low; twice mpassl so it adds half its resistance} 60 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MWRR l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 770 0 0 {name=l204 lab=BLB}
+C {lab_pin.sym} 380 800 0 0 {name=l205 lab=WREN}
+C {lab_pin.sym} 420 830 0 0 {name=l206 lab=XR}
+C {lab_pin.sym} 420 800 0 0 {name=l207 lab=VDD}
+T {matched to mwrl} 460 730 0 0 0.2 0.2 {}

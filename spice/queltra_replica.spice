@@ -1,13 +1,16 @@
-* queltra_replica: replica column with its own row driver and precharge
+* queltra_replica: replica column with its own wordline driver and precharge
 
 .subckt queltra_replica PREB WLEN RDEN RBLB VDD VSS
 
-* the decoder's group gate and a row driver, always selected, with RDEN on its wordline enable so
-* the replica fires on reads only and its wordline rises through the same stages as a data row's
-Xgateb gateb RDEN VDD VDD VSS sg13g2_nand2_1
-Xgate gate gateb VDD VSS sg13g2_inv_2
-XcGATE gate VSS cparasitic C=6.4f
-Xdriver VDD VDD VDD VDD gate gate VSS RWLREP RRWL RFB VDD VSS queltra_rowdrv
+* replica wordline
+* RDEN reaches it through two stages, so it leads the data rows by the decoder's group gate. Once
+* RBLB has fallen, the wordline stays up until precharge, so the replica cells hold RBLB low after
+* the data wordlines have fallen and the timer keeps SAE up until precharge. RDEN is only high
+* while PREB is, so RDEN alone starts the wordline.
+Xheld rblbb RBLB VDD VSS sg13g2_inv_1
+Xwordb0 rwlrepb PREB rblbb RDEN VDD VSS sg13g2_a21oi_2
+Xwordb1 rwlrepb PREB rblbb RDEN VDD VSS sg13g2_a21oi_2
+Xword RWLREP rwlrepb VDD VSS sg13g2_inv_16
 
 * all 16 cells fire, so RBLB falls about 16 times as fast as a data bitline
 Xrep0 RBLB RWLREP VDD VSS queltra_repcell
@@ -34,5 +37,4 @@ Xprecharge RBL RBLB PREB VSS VSS VDD VSS queltra_precharge
 XcRBLB RBLB VSS cparasitic C=23.2f
 XcRBL RBL VSS cparasitic C=23.7f
 XcRWLREP RWLREP VSS cparasitic C=23.8f
-XcRRWL RRWL VSS cparasitic C=17.8f
 .ends queltra_replica
