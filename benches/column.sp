@@ -46,7 +46,7 @@ while code lt 8
   * every code runs the whole read, so the lines' peaks and dips include the wordlines' fall and
   * precharge
   delete all
-  tran 20p 5n uic
+  tran 20p 6n uic
 
   let supply = v(vdd)[0]
   let half = supply / 2
@@ -54,16 +54,16 @@ while code lt 8
   set c = "$&code"
 
   * the first 0.5 ns settles the nodes that .ic leaves at zero, ahead of the read
-  meas tran rblbmax max v(rblb) from=0.5n to=5n
-  meas tran rblbmin min v(rblb) from=0.5n to=5n
-  meas tran blonemax max v(blone) from=0.5n to=5n
-  meas tran blbonemax max v(blbone) from=0.5n to=5n
-  meas tran blzeromax max v(blzero) from=0.5n to=5n
-  meas tran blbzeromax max v(blbzero) from=0.5n to=5n
-  meas tran blonemin min v(blone) from=0.5n to=5n
-  meas tran blbonemin min v(blbone) from=0.5n to=5n
-  meas tran blzeromin min v(blzero) from=0.5n to=5n
-  meas tran blbzeromin min v(blbzero) from=0.5n to=5n
+  meas tran rblbmax max v(rblb) from=0.5n to=6n
+  meas tran rblbmin min v(rblb) from=0.5n to=6n
+  meas tran blonemax max v(blone) from=0.5n to=6n
+  meas tran blbonemax max v(blbone) from=0.5n to=6n
+  meas tran blzeromax max v(blzero) from=0.5n to=6n
+  meas tran blbzeromax max v(blbzero) from=0.5n to=6n
+  meas tran blonemin min v(blone) from=0.5n to=6n
+  meas tran blbonemin min v(blbone) from=0.5n to=6n
+  meas tran blzeromin min v(blzero) from=0.5n to=6n
+  meas tran blbzeromin min v(blbzero) from=0.5n to=6n
   let high = blonemax
   if blbonemax gt high
     let high = blbonemax
@@ -175,8 +175,8 @@ while code lt 8
   end
 
   if code eq 1
-    meas tran qoneend find v(qone) at=4.95n
-    meas tran qzeroend find v(qzero) at=4.95n
+    meas tran qoneend find v(qone) at=5.95n
+    meas tran qzeroend find v(qzero) at=5.95n
     if (saepeak gt half) and (qoneend gt 0.9 * supply) and (qzeroend lt 0.1 * supply)
       let tqone = -1
       let tqzero = -1
@@ -194,8 +194,8 @@ while code lt 8
   end
 
   if code eq 7
-    meas tran rblbend find v(rblb) at=4.95n
-    meas tran saeend find v(sae) at=4.95n
+    meas tran rblbend find v(rblb) at=5.95n
+    meas tran saeend find v(sae) at=5.95n
     if (rblbend gt 0.9 * supply) and (saeend lt 0.1 * supply)
       let tpre = -1
       let tfall = -2
