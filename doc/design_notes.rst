@@ -592,3 +592,78 @@ model bench at tt then gives 312.8 mV for a '1' and 560.0 mV for a '0' at code 1
 splits rise with it, by about 40 mV at code 0. The whole run on commit 0adca9e gave 12.893 % at tt
 (trimmed, code 1), and 14.0, 9.5, 8.1 and 17.5 % at ss_cold, ff_hot, sf_cold and fs_hot, where no
 row judges it.
+
+Replica wordline behind the data wordline after the rebuild
+-----------------------------------------------------------
+The first replica wordline of the rebuilt read path came from RDEN through an o21ai_1 and an
+inv_8. It rose 34 ps after the data wordline at tt (scratch column deck), although it has two
+stages against the data row's four, because the o21ai_1's stacked NMOS took 162 ps to pull the
+inv_8's 15 um input down.
+
+Fix: RDEN drives the single B1 input of an a21oi_2, the hold term (PREB and RBLB low) takes the
+stacked inputs, and two such gates in parallel drive an inv_16. The replica wordline now leads by
+about 70 ps at tt. The two gates put 7.4 um of gate on RDEN, and RDEN itself became 17 ps slower in
+the column bench, which delays the data RWL by as much.
+
+Clamp on RBLB slows the detector
+--------------------------------
+Sixteen N3 gates couple the replica wordline's rising edge onto RBLB: with no clamp it rose 0.35 V
+above the supply at tt and only started to fall once the wordline was near the top. A PMOS in each
+replica cell, gated by the replica wordline, holds RBLB at VDD until the wordline is up. At 1 um a
+cell the clamp also fought the cells for longer, and code 0 came 10 ps later at tt (latch split
+37.6 mV against 29 mV, scratch column deck); at 0.5 um RBLB peaked at 1.584 V at ff_hot, 66 mV
+under the kit's 1.65 V.
+
+Fix: 0.6 um a cell. RBLB peaks at 1.560 V at ff_hot and code 0 gives 28.6 mV at the latch at tt
+(column bench).
+
+Trim steps hidden behind their switches
+---------------------------------------
+Steps of 60 to 80 mV need about 60 ps at tt, three times the first timer's 23 ps. Larger MIM steps
+on the detector's node (54 to 150 fF through 0.7 to 1.5 um NMOS switches) gave only 29 to 51 ps a
+step at tt, because the switch's resistance with such a capacitor is near 0.3 ns, longer than the
+detector's rise, and the capacitor is charged only in part by the time the SAE driver trips.
+Wider switches gave larger steps but loaded the detector's node at code 0 with seven junctions and
+made code 0 later. Steps on SAEB through PMOS switches did no better (25 ps, then 13 ps a step).
+A tapped delay line selected by the code needed four gate levels after the detector, 240 ps at
+tt, so code 1 came four steps after code 0.
+
+Fix: a second, slower detector (2 um against 6 um) on RBLB carries the switched 54 fF steps, and an
+AOI in the SAE driver's first stage takes the fast detector at code 0 and the slow one at codes 1
+to 7. Code 0 sees no switch at all. The steps are 54 to 108 ps and 52 to 100 mV over the five
+corners (column bench, trim_step and trim_step_split rows).
+
+Bench read restarted once SAE fell
+----------------------------------
+With fire ended from SAE through a delay cell alone, the column bench started a second read as
+soon as SAE fell after precharge, and at code 7 the run never showed the restore.
+
+Fix: a kit flip-flop clocked by the delayed SAE keeps fire ended, as the control's run state does.
+
+Skew between RDEN and WLEN moves code 0
+---------------------------------------
+Driving the bench's fire signal with a nand3b_1 in place of the control's nand2_2 moved code 0 by
+10 ps at tt (latch split 28.6 to 39.9 mV), because the replica starts from RDEN and the data
+wordline from WLEN, and a slower edge on their shared input reaches the two NAND gates at
+different times.
+
+Fix: the bench keeps a nand2_2 on the shared input. The control must keep RDEN no later than WLEN
+at the start of a read, or code 0 moves towards the model's need.
+
+Glitch count from a measure that fails
+--------------------------------------
+The column bench first looked for a second crossing of each output with ``meas ... cross=2``. With
+no glitch that measure fails, and signoff counted the failure against every figure of the run.
+
+Fix: the crossings are counted with vector arithmetic on the whole trace (q_extra_crossings).
+
+RBLB dips when the replica wordline falls
+-----------------------------------------
+The replica wordline stays up until precharge, so RBLB is at ground when it falls and the N3
+channels' charge pushes RBLB to -0.21 to -0.25 V at every corner (column bench). The clamp turns on
+only once the wordline is below VDD minus the PMOS threshold, too late to hold the whole edge. A
+1 um clamp gave -0.19 V at ff_hot but cost 10 ps at the read's start.
+
+The dip stays inside the 0.3 V of forward bias that the rblb_dip row allows, and lasts under 0.1 ns.
+A clamp gated one stage ahead of the wordline's fall would remove it, at the cost of a short
+crowbar through the replica cells at every precharge.

@@ -6,7 +6,8 @@
 * RDEN reaches it through two stages, so it leads the data rows by the decoder's group gate. Once
 * RBLB has fallen, the wordline stays up until precharge, so the replica cells hold RBLB low after
 * the data wordlines have fallen and the timer keeps SAE up until precharge. RDEN is only high
-* while PREB is, so RDEN alone starts the wordline.
+* while PREB is, so RDEN alone starts the wordline. Two AOIs in parallel drive the inv_16, whose
+* fast edge starts the cells sooner than an inv_8 with one AOI.
 Xheld rblbb RBLB VDD VSS sg13g2_inv_1
 Xwordb0 rwlrepb PREB rblbb RDEN VDD VSS sg13g2_a21oi_2
 Xwordb1 rwlrepb PREB rblbb RDEN VDD VSS sg13g2_a21oi_2
