@@ -630,7 +630,7 @@ tt, so code 1 came four steps after code 0.
 
 Fix: a second, slower detector (2 um against 6 um) on RBLB carries the switched 54 fF steps, and an
 AOI in the SAE driver's first stage takes the fast detector at code 0 and the slow one at codes 1
-to 7. Code 0 sees no switch at all. The steps are 54 to 108 ps and 52 to 100 mV over the five
+to 7. Code 0 sees no switch at all. The steps are 54 to 110 ps and 52 to 90 mV over the five
 corners (column bench, trim_step and trim_step_split rows).
 
 Bench read restarted once SAE fell
