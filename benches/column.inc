@@ -50,9 +50,9 @@ Xrstb rstb LOW RDEN LOW vdd 0 sg13g2_a21oi_1
 Xgroup vdd vdd LOW LOW vdd vdd WLEN RDEN LOW idle_wl0 idle_wl1 idle_wl2 WL idle_rwl0 idle_rwl1 idle_rwl2 RWL
 + idle_fb0 idle_fb1 idle_fb2 FB vdd 0 queltra_rowgroup
 * wire loads as extracted from the drawn array
-XcWL WL 0 cparasitic C=23.8f
-XcRWL RWL 0 cparasitic C=17.8f
-XcFB FB 0 cparasitic C=24.1f
+XcWL WL 0 cparasitic C=21.3f
+XcRWL RWL 0 cparasitic C=18.5f
+XcFB FB 0 cparasitic C=25.3f
 
 * column one reads a 1 and column zero a 0, checkerboard on the other rows
 XcellONE0 BLONE BLBONE WL RWL FB vdd 0 queltra_bitcell
@@ -71,8 +71,8 @@ XcellONE12 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
 XcellONE13 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
 XcellONE14 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
 XcellONE15 BLONE BLBONE LOW LOW vdd vdd 0 queltra_bitcell
-XcBLONE BLONE 0 cparasitic C=23.7f
-XcBLBONE BLBONE 0 cparasitic C=23.2f
+XcBLONE BLONE 0 cparasitic C=17.2f
+XcBLBONE BLBONE 0 cparasitic C=14.8f
 XcolumnONE BLONE BLBONE PREB LOW LOW SAE LATCH QONE vdd 0 queltra_column
 XcQONE QONE 0 cparasitic C=10f
 XloadONE QONEB QONE vdd 0 sg13g2_inv_1
@@ -93,8 +93,8 @@ XcellZERO12 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
 XcellZERO13 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
 XcellZERO14 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
 XcellZERO15 BLZERO BLBZERO LOW LOW vdd vdd 0 queltra_bitcell
-XcBLZERO BLZERO 0 cparasitic C=23.7f
-XcBLBZERO BLBZERO 0 cparasitic C=23.2f
+XcBLZERO BLZERO 0 cparasitic C=17.2f
+XcBLBZERO BLBZERO 0 cparasitic C=14.8f
 XcolumnZERO BLZERO BLBZERO PREB LOW LOW SAE LATCH QZERO vdd 0 queltra_column
 XcQZERO QZERO 0 cparasitic C=10f
 XloadZERO QZEROB QZERO vdd 0 sg13g2_inv_1

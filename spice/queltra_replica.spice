@@ -35,7 +35,7 @@ Xprecharge RBL RBLB PREB VSS VSS VDD VSS queltra_precharge
 
 * wire loads of a data column and row as extracted from the drawn array, so the replica keeps
 * pace with the extracted data bitlines in the macro
-XcRBLB RBLB VSS cparasitic C=23.2f
-XcRBL RBL VSS cparasitic C=23.7f
-XcRWLREP RWLREP VSS cparasitic C=23.8f
+XcRBLB RBLB VSS cparasitic C=14.8f
+XcRBL RBL VSS cparasitic C=17.2f
+XcRWLREP RWLREP VSS cparasitic C=21.3f
 .ends queltra_replica
