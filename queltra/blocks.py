@@ -17,7 +17,8 @@ COLUMN_LEVELS = ("spice/queltra_column.spice", "spice/queltra_replica.spice", "s
 LATCH_PROBES = ("xcolumnone.xsense.sl", "xcolumnone.xsense.sr", "xcolumnzero.xsense.sl", "xcolumnzero.xsense.sr")
 COLUMN_PROBES = ("wl", "rwl", "sae", "blone", "blbone", "blzero", "blbzero", "qone", "qzero") + LATCH_PROBES
 LAST_CODE = 7
-WINDOW_POINTS = 31
+WINDOW_POINTS = 91
+WINDOW_MARGIN_STEPS = 0.6
 SAMPLE_MARGIN_NS = 0.1
 READ_NS = 3.2
 WRITE_CELLS = 8
@@ -297,7 +298,10 @@ class ColumnRun:
 
     @property
     def window_ns(self):
-        return min(self.sense_ns.values()), max(self.sense_ns.values())
+        """SAE times of the first and last code run, widened so the model can fit around each end."""
+        low, high = min(self.sense_ns.values()), max(self.sense_ns.values())
+        margin = WINDOW_MARGIN_STEPS * (high - low) / (max(self.sense_ns) - min(self.sense_ns))
+        return low - margin, high + margin
 
     def grid_ns(self):
         return np.linspace(*self.window_ns, WINDOW_POINTS)

@@ -57,6 +57,23 @@ def fit_discharge(time_ns, split_mv):
     return Discharge(rate_mv_per_ns=float(rate), start_ns=float(-offset / rate))
 
 
+def local_discharge(points, center_ns, half_width_ns):
+    """The discharge line through the points of a (time_ns, split_mv) pair within half_width of center.
+
+    The latch's inputs lag the bitlines through the pass gates, so the split bends upward over the
+    first tens of ps; a line through the whole window of the codes overstates the split at code 0.
+    """
+    time_ns = _numbers(points[0], "discharge time", least=3)
+    split_mv = _numbers(points[1], "discharge split", least=3)
+    if time_ns.shape != split_mv.shape:
+        raise ModelError(f"discharge: {time_ns.size} times against {split_mv.size} splits")
+    near = np.abs(time_ns - center_ns) <= half_width_ns
+    if np.count_nonzero(near) < 3:
+        raise ModelError(f"discharge: {np.count_nonzero(near)} points within {half_width_ns:.4f} ns of "
+                         f"{center_ns:.4f} ns, at least 3 needed")
+    return fit_discharge(time_ns[near], split_mv[near])
+
+
 @dataclass(frozen=True)
 class Timer:
     """t_SAE(code) = t_replica + code * t_step, in ns from the wordline's half swing.
@@ -183,13 +200,13 @@ def write_margin_sigmas(margins_ns):
 class Column:
     """One read path, with times from its own wordline (WL for a '1', RWL for a '0').
 
-    nominal is the bitline split of the nominal run, latch the split at the sense latch's inputs
-    of the same run, samples the latch splits of the mismatch samples, and lead_ns the time from
-    WL to this path's wordline.
+    nominal holds the (time_ns, split_mv) points of the bitline split of the nominal run, latch
+    those of the split at the sense latch's inputs in the same run, samples the latch points of
+    each mismatch sample, and lead_ns the time from WL to this path's wordline.
     """
 
-    nominal: Discharge
-    latch: Discharge
+    nominal: tuple
+    latch: tuple
     samples: tuple
     lead_ns: float = 0.0
 
@@ -212,22 +229,26 @@ class Model:
     def _time(self, code, value):
         return self.timer.sense_ns(code) - self.columns[value].lead_ns
 
+    def line(self, points, code, value):
+        """The discharge line of one set of points around this code's SAE, half a step either side."""
+        return local_discharge(points, self._time(code, value), self.timer.step_ns / 2)
+
     def split_mv(self, code, value):
         """Bitline split at SAE, the figure that the specification names."""
-        return self.columns[value].nominal.split_mv(self._time(code, value))
+        return self.line(self.columns[value].nominal, code, value).split_mv(self._time(code, value))
 
     def latch_split_mv(self, code, value):
         """Split at the sense latch's inputs at SAE, the figure that decides the read."""
-        return self.columns[value].latch.split_mv(self._time(code, value))
+        return self.line(self.columns[value].latch, code, value).split_mv(self._time(code, value))
 
     def split_sigma_mv(self, code, value):
         """Cell mismatch spread of the latch split at SAE, at its upper confidence bound."""
-        samples = self.columns[value].samples
+        samples = [self.line(points, code, value) for points in self.columns[value].samples]
         return upper_sigma(split_sigma_mv(samples, self._time(code, value)), len(samples) - 1)
 
     def timing_sigma_mv(self, code, value):
-        """The spread of t_SAE turned into split by the latch's slope."""
-        return self.columns[value].latch.rate_mv_per_ns * self.timer.sigma_ns
+        """The spread of t_SAE turned into split by the latch's slope at SAE."""
+        return self.line(self.columns[value].latch, code, value).rate_mv_per_ns * self.timer.sigma_ns
 
     def sigma_mv(self, code, value):
         return total_sigma_mv(self.split_sigma_mv(code, value), self.timing_sigma_mv(code, value),
@@ -279,11 +300,18 @@ def build(sense_ns, nominal, latch, samples, sample_sense_ns, leads_ns, offsets_
     columns = {}
     for value in VALUES:
         try:
-            columns[value] = Column(nominal=fit_discharge(*nominal[value]), latch=fit_discharge(*latch[value]),
-                                    samples=tuple(fit_discharge(*sample[value]) for sample in samples),
+            columns[value] = Column(nominal=tuple(nominal[value]), latch=tuple(latch[value]),
+                                    samples=tuple(tuple(sample[value]) for sample in samples),
                                     lead_ns=float(leads_ns[value]))
         except KeyError:
             raise ModelError(f"model: no '{value}' column in the column run")
     offsets = _numbers(offsets_mv, "offsets", least=2)
-    return Model(timer=timer, columns=columns,
-                 offset_sigma_mv=upper_sigma(offset_sigma_mv(offsets), offsets.size), noise_mv=float(noise_mv))
+    built = Model(timer=timer, columns=columns,
+                  offset_sigma_mv=upper_sigma(offset_sigma_mv(offsets), offsets.size), noise_mv=float(noise_mv))
+
+    # every line of every code is fitted once here, so a run that cannot give one fails the build
+    for code in CODES:
+        for value in VALUES:
+            built.z(code, value)
+            built.split_mv(code, value)
+    return built

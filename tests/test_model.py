@@ -11,7 +11,7 @@ PHI_MINUS_2 = 0.022750131948179
 PHI_MINUS_4 = 3.1671241833e-05
 
 
-def line(rate, start, low=0.30, high=0.44, points=15):
+def line(rate, start, low=0.20, high=0.55, points=71):
     time = np.linspace(low, high, points)
     return time, rate * (time - start)
 
@@ -209,6 +209,22 @@ def test_model_refuses_missing_inputs():
         model.build({0: 0.30, 7: 0.44}, {"one": line(1000.0, 0.1)}, {"one": line(500.0, 0.1)},
                     [{"one": line(500.0, 0.1)}] * 30, [0.4] * 30, {"one": 0.0}, [10.0, -10.0] * 15, 0.0)
     assert built.z(0, "one") > 0
+
+
+def test_local_lines_follow_a_bent_split():
+    # the latch split rises as (t - 0.25)^2 * 4000 mV/ns^2 up to 0.35 ns, then on the tangent: 40 mV
+    # at 0.35 ns and 800 mV/ns; codes at 0.30 to 0.44 ns
+    time = np.linspace(0.20, 0.55, 71)
+    bent = np.where(time < 0.35, 4000 * np.clip(time - 0.25, 0, None) ** 2, 40 + 800 * (time - 0.35))
+    curve = (time, bent)
+    built = model.build({0: 0.30, 7: 0.44}, {"one": curve, "zero": line(2000.0, 0.0)},
+                        {"one": curve, "zero": line(1000.0, 0.0)}, [{"one": curve, "zero": line(1000.0, 0.0)}] * 30,
+                        [0.40, 0.42] * 15, {"one": 0.0, "zero": 0.0}, [10.0, -10.0] * 15, 0.0)
+    # 10 mV at code 0 and 112 mV at code 7; one line through the codes' window gives 4.5 mV at code 0
+    assert built.latch_split_mv(0, "one") == pytest.approx(10.0, abs=1.5)
+    assert built.latch_split_mv(7, "one") == pytest.approx(112.0, rel=1e-6)
+    window = (time > 0.2999) & (time < 0.4401)
+    assert model.fit_discharge(time[window], bent[window]).split_mv(0.30) == pytest.approx(4.48, abs=0.05)
 
 
 def test_bit_failures_take_the_worse_value_at_each_code():
