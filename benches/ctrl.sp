@@ -2,6 +2,9 @@ ctrl: the control with its decoder and precharge cells, each block on its own su
 .include ../spice/queltra_ctrl.spice
 .include ../spice/queltra_decoder.spice
 .include ../build/netlist/queltra_rowdrv.spice
+.include ../build/netlist/queltra_addrlatch.spice
+.include ../build/netlist/queltra_datalatch.spice
+.include ../build/netlist/queltra_writetimer.spice
 .include ../build/netlist/queltra_precharge.spice
 .include sg13g2_stdcell.spice
 
@@ -250,15 +253,26 @@ xcsae sae 0 cparasitic C=16f
 .meas tran rep_wl_r1 trig v(rwlrep) val='vdd/2' rise=1 td={3.1*period} targ v(wl6) val='vdd/2' rise=1 td={3.1*period}
 .meas tran rep_wl_r2 trig v(rwlrep) val='vdd/2' rise=1 td={4.1*period} targ v(wl3) val='vdd/2' rise=1 td={4.1*period}
 .meas tran wordline_after_replica_ns param='max(rep_wl_r1, rep_wl_r2)*1e9'
-.meas tran sae_latch_r1 trig v(sae) val='vdd/2' rise=1 td={3.1*period} targ v(latch) val='vdd/2' rise=1 td={3.1*period}
-.meas tran sae_latch_r2 trig v(sae) val='vdd/2' rise=1 td={4.1*period} targ v(latch) val='vdd/2' rise=1 td={4.1*period}
-.meas tran sae_to_latch_ns param='max(sae_latch_r1, sae_latch_r2)*1e9'
-.meas tran latch_hi_r1 trig v(latch) val='vdd/2' rise=1 td={3.1*period} targ v(latch) val='vdd/2' fall=1 td={3.1*period}
-.meas tran latch_hi_r2 trig v(latch) val='vdd/2' rise=1 td={4.1*period} targ v(latch) val='vdd/2' fall=1 td={4.1*period}
-.meas tran latch_high_ns param='min(latch_hi_r1, latch_hi_r2)*1e9'
-.meas tran latch_wl_r1 trig v(latch) val='vdd/2' fall=1 td={3.1*period} targ v(wl6) val='vdd/2' fall=1 td={3.1*period}
-.meas tran latch_wl_r2 trig v(latch) val='vdd/2' fall=1 td={4.1*period} targ v(wl3) val='vdd/2' fall=1 td={4.1*period}
-.meas tran latch_to_wordline_ns param='min(latch_wl_r1, latch_wl_r2)*1e9'
+.meas tran rden_latch_r1 trig v(rden) val='vdd/2' rise=1 td={3.1*period} targ v(latch) val='vdd/2' rise=1 td={3.1*period}
+.meas tran rden_latch_r2 trig v(rden) val='vdd/2' rise=1 td={4.1*period} targ v(latch) val='vdd/2' rise=1 td={4.1*period}
+.meas tran rden_to_latch_ns param='max(rden_latch_r1, rden_latch_r2)*1e9'
+.meas tran latch_sae_r1 trig v(latch) val='vdd/2' rise=1 td={3.1*period} targ v(sae) val='vdd/2' rise=1 td={3.1*period}
+.meas tran latch_sae_r2 trig v(latch) val='vdd/2' rise=1 td={4.1*period} targ v(sae) val='vdd/2' rise=1 td={4.1*period}
+.meas tran latch_before_sae_ns param='min(latch_sae_r1, latch_sae_r2)*1e9'
+.meas tran sae_rden_r1 trig v(sae) val='vdd/2' rise=1 td={3.1*period} targ v(rden) val='vdd/2' fall=1 td={3.1*period}
+.meas tran sae_rden_r2 trig v(sae) val='vdd/2' rise=1 td={4.1*period} targ v(rden) val='vdd/2' fall=1 td={4.1*period}
+.meas tran sae_to_rden_ns param='max(sae_rden_r1, sae_rden_r2)*1e9'
+.meas tran sae_wl_r1 trig v(sae) val='vdd/2' rise=1 td={3.1*period} targ v(wl6) val='vdd/2' fall=1 td={3.1*period}
+.meas tran sae_wl_r2 trig v(sae) val='vdd/2' rise=1 td={4.1*period} targ v(wl3) val='vdd/2' fall=1 td={4.1*period}
+.meas tran sae_to_wordline_ns param='max(sae_wl_r1, sae_wl_r2)*1e9'
+
+* LATCH falls after RDEN and before SAE (here the stand-in's fall)
+.meas tran rden_lfall_r1 trig v(rden) val='vdd/2' fall=1 td={3.1*period} targ v(latch) val='vdd/2' fall=1 td={3.1*period}
+.meas tran rden_lfall_r2 trig v(rden) val='vdd/2' fall=1 td={4.1*period} targ v(latch) val='vdd/2' fall=1 td={4.1*period}
+.meas tran rden_to_latch_fall_ns param='min(rden_lfall_r1, rden_lfall_r2)*1e9'
+.meas tran lfall_sae_r1 trig v(latch) val='vdd/2' fall=1 td={3.1*period} targ v(sae) val='vdd/2' fall=1 td={3.1*period}
+.meas tran lfall_sae_r2 trig v(latch) val='vdd/2' fall=1 td={4.1*period} targ v(sae) val='vdd/2' fall=1 td={4.1*period}
+.meas tran latch_fall_before_sae_ns param='min(lfall_sae_r1, lfall_sae_r2)*1e9'
 .meas tran wl_preb_r1 trig v(wl6) val='vdd/2' fall=1 td={3.1*period} targ v(preb) val='vdd/2' fall=1 td={3.1*period}
 .meas tran wl_preb_r2 trig v(wl3) val='vdd/2' fall=1 td={4.1*period} targ v(preb) val='vdd/2' fall=1 td={4.1*period}
 .meas tran read_wordline_to_precharge_ns param='min(wl_preb_r1, wl_preb_r2)*1e9'
