@@ -1,5 +1,8 @@
 march: whole macro at code 7, checkerboard, its inverse and the march order at 10 ns
 .include ../spice/queltra_leaves.spice
+.include ../build/netlist/queltra_addrlatch.spice
+.include ../build/netlist/queltra_datalatch.spice
+.include ../build/netlist/queltra_writetimer.spice
 .include ../spice/queltra.spice
 .include sg13g2_stdcell.spice
 .include ../build/stimulus/march.inc
@@ -10,8 +13,10 @@ march: whole macro at code 7, checkerboard, its inverse and the march order at 1
 
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
+.option acct
 .control
 tran 0.1n $&stop
+rusage all
 echo march > sequence.txt
 wrdata readback.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc

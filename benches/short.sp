@@ -1,5 +1,8 @@
 short: whole macro at code 7, two writes and two reads, for the simulation rate
 .include ../spice/queltra_leaves.spice
+.include ../build/netlist/queltra_addrlatch.spice
+.include ../build/netlist/queltra_datalatch.spice
+.include ../build/netlist/queltra_writetimer.spice
 .include ../spice/queltra.spice
 .include sg13g2_stdcell.spice
 .include ../build/stimulus/short.inc
@@ -13,6 +16,7 @@ short: whole macro at code 7, two writes and two reads, for the simulation rate
 .option acct
 .control
 tran 0.1n $&stop
+rusage all
 echo short > sequence.txt
 wrdata readback.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc

@@ -67,17 +67,26 @@ def block_energy_pj(supplies, vdd, start_ns, stop_ns):
 
 
 def access_energy(supplies, vdd, accesses, period_ns=pattern.PERIOD_NS):
-    """Energy per access of each block over whole cycles, from the first access's edge to the edge after the last."""
-    start = pattern.cycle_start_ns(0, period_ns)
-    stop = pattern.cycle_start_ns(len(accesses), period_ns)
+    """Energy per access of each block, from the first access's input change over one period an access.
+
+    Each access's period starts where its inputs change, so the window holds one setup an access.
+    Its end is where the inputs return to idle, so a sequence must end on an access that is over
+    within half a period of its edge (a read at tt).
+    """
+    start = pattern.input_change_ns(0, period_ns)
+    stop = pattern.input_change_ns(len(accesses), period_ns)
     energies = block_energy_pj(supplies, vdd, start, stop)
     return {block: value / len(accesses) for block, value in energies.items()}
 
 
 def idle_energy(supplies, vdd, period_ns=pattern.PERIOD_NS):
-    """Energy of the last idle cycle before the first access, CEN high, all blocks together."""
-    start = pattern.cycle_start_ns(-1, period_ns)
-    return sum(block_energy_pj(supplies, vdd, start, start + period_ns).values())
+    """Energy of the last idle cycle before the first access's inputs change, all blocks together.
+
+    CEN is high and every input is still, and the first idle cycle is left out as it follows the
+    operating point.
+    """
+    stop = pattern.input_change_ns(0, period_ns)
+    return sum(block_energy_pj(supplies, vdd, stop - period_ns, stop).values())
 
 
 def figures(supplies, vdd, accesses, period_ns=pattern.PERIOD_NS):

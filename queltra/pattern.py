@@ -9,6 +9,10 @@ PERIOD_NS = 10.0
 IDLE_CYCLES = 2
 EDGE_NS = 0.1
 
+# the read-back samples a read this far into its cycle, and a run ends half a period after the
+# last access's sample
+SAMPLE_FRACTION = 0.9
+
 CHECKERBOARD_EVEN = 0x5555
 CHECKERBOARD_ODD = 0xAAAA
 MASK = (1 << BITS) - 1
@@ -68,6 +72,18 @@ def cycle_start_ns(index, period_ns=None):
     return (IDLE_CYCLES + index) * period_ns + period_ns / 2
 
 
+def input_change_ns(index, period_ns=None):
+    """Falling clock edge at which the inputs of access number index change, half a period before its edge."""
+    period_ns = PERIOD_NS if period_ns is None else period_ns
+    return cycle_start_ns(index, period_ns) - period_ns / 2
+
+
+def stop_ns(accesses, period_ns=None):
+    """End of a run: half a period after the sample point of the last access."""
+    period_ns = PERIOD_NS if period_ns is None else period_ns
+    return cycle_start_ns(len(accesses) - 1, period_ns) + (SAMPLE_FRACTION + 0.5) * period_ns
+
+
 def reads(accesses):
     """(clock edge in ns, expected word) of every read, in order."""
     return [(cycle_start_ns(i), a.data) for i, a in enumerate(accesses) if not a.write]
@@ -86,11 +102,12 @@ def _pwl(name, levels, period_ns):
 
 def stimulus(accesses):
     """PWL sources for CLK, CEN, WEN, A and D, named <port>_in, and the stop time."""
-    cycles = IDLE_CYCLES + len(accesses) + 1
+    stop = stop_ns(accesses)
     lines = []
 
+    # the clock stops low after the last access
     clock = []
-    for cycle in range(cycles):
+    for cycle in range(IDLE_CYCLES + len(accesses)):
         rise = cycle * PERIOD_NS + PERIOD_NS / 2
         clock += [(rise, 0), (rise + EDGE_NS, 1), (rise + PERIOD_NS / 2, 1), (rise + PERIOD_NS / 2 + EDGE_NS, 0)]
     lines.append("vclk clk_in 0 pwl(0 0 " + " ".join(f"{t:g}n {{{v}*vdd}}" for t, v in clock) + ")")
@@ -103,4 +120,4 @@ def stimulus(accesses):
         lines.append(_pwl(f"A{bit}", [(a.address >> bit) & 1 if a else 0 for a in active], PERIOD_NS))
     for bit in range(BITS):
         lines.append(_pwl(f"D{bit}", [(a.data >> bit) & 1 if a and a.write else 0 for a in active], PERIOD_NS))
-    return lines, cycles * PERIOD_NS
+    return lines, stop

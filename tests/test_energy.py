@@ -53,6 +53,21 @@ def test_supplies_that_sink_raise():
         energy.figures(constant_supplies([-100e-6] + [0.0] * 5), VDD, pattern.random_accesses())
 
 
+def test_windows_start_at_input_changes():
+    # a supply that draws only in the first access's setup, before its clock edge
+    time = np.linspace(0.0, 220.0, 4401)
+    setup = (time > pattern.input_change_ns(0)) & (time < pattern.cycle_start_ns(0))
+    supplies = energy.check_supplies(time, [np.where(setup, -1e-3, 0.0)] + [np.zeros_like(time)] * 5)
+    accesses = pattern.random_accesses()
+    per_access = energy.access_energy(supplies, VDD, accesses)["control"]
+    assert per_access == pytest.approx(VDD * 1e-3 * 5.0 * 1e3 / len(accesses), rel=1e-2)
+    assert energy.idle_energy(supplies, VDD) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_random_sequence_ends_on_a_read():
+    assert not pattern.random_accesses()[-1].write
+
+
 def test_window_outside_the_run_raises():
     with pytest.raises(EnergyError):
         energy.access_energy(constant_supplies([100e-6] * 6, stop_ns=150.0), VDD, pattern.random_accesses())
@@ -70,8 +85,8 @@ def test_ngspice_sources_known_answer(tmp_path):
     for block, ohms in resistors.items():
         assert per_block[block] == pytest.approx(VDD ** 2 / ohms * pattern.PERIOD_NS * 1e3, rel=1e-3)
 
-    # the timer draws from 100 ns to the end of the accesses at 185 ns
-    stop = pattern.cycle_start_ns(len(accesses))
+    # the timer draws from 100 ns to where the inputs return to idle, at 180 ns
+    stop = pattern.input_change_ns(len(accesses))
     expected = VDD ** 2 / 12e3 * (stop - 100.0) * 1e3 / len(accesses)
     assert per_block["timer"] == pytest.approx(expected, rel=5e-3)
     assert energy.idle_energy(supplies, VDD) == pytest.approx(

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from queltra import pattern
+from queltra import pattern, readback
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -68,7 +68,20 @@ def test_march_reads_return_what_was_written():
 
 def test_stimulus_holds_inputs_through_each_cycle():
     lines, stop_ns = pattern.stimulus(pattern.short())
-    assert stop_ns == (pattern.IDLE_CYCLES + 4 + 1) * pattern.PERIOD_NS
+    assert stop_ns == pattern.cycle_start_ns(3) + 1.4 * pattern.PERIOD_NS
     cen = next(line for line in lines if line.startswith("vCEN"))
     assert cen.startswith("vCEN cen_in 0 pwl(0n {1*vdd}")
     assert "20n {1*vdd} 20.1n {0*vdd}" in cen
+
+
+def test_run_ends_half_a_period_after_the_last_sample():
+    accesses = pattern.short()
+    lines, stop_ns = pattern.stimulus(accesses)
+    assert pattern.SAMPLE_FRACTION == readback.SAMPLE_FRACTION
+    last_sample = pattern.cycle_start_ns(len(accesses) - 1) + readback.SAMPLE_FRACTION * pattern.PERIOD_NS
+    assert stop_ns == pytest.approx(last_sample + pattern.PERIOD_NS / 2)
+
+    # no clock edge after the last access's falling edge
+    clock = next(line for line in lines if line.startswith("vclk"))
+    times = [float(token[:-1]) for token in clock[clock.index("(") + 1:-1].split()[2::2]]
+    assert max(times) <= pattern.cycle_start_ns(len(accesses) - 1) + pattern.PERIOD_NS / 2 + pattern.EDGE_NS
