@@ -426,6 +426,15 @@ core-minutes, which leaves 67 for every other bench. The run is 6 minutes over t
 allows on 2 cores and 50 core-minutes over the budget. Both are out of reach while a macro run costs
 what it does, and the budget stays on the pending list.
 
+Fifth attempt, fewer devices and shorter runs. The control's latch rows, static run state and
+write timer take it from 672 devices to 424, and the macro with its bench from 4,212 to 3,964
+PSP transistors. The short bench at tt took 4,328 Newton iterations against 4,433 for the same
+deck before these changes, run on the same machine. write1 starts from the operating point in the
+low phase ahead of its write, with run held low by ``.ic``, and ends at 17 ns in place of 30 ns.
+A run at tt took 1,180 iterations against 1,780, with the pulse, margins and gaps timed from the
+same edge. Every macro run now prints its iterations, stops its clock after the last access and
+ends half a period after that access's sample (69 ns for the short bench in place of 70).
+
 Read and write error model
 --------------------------
 The model (``queltra/model.py``) predicts the failure of a read at each trim code from block runs
@@ -592,3 +601,67 @@ model bench at tt then gives 312.8 mV for a '1' and 560.0 mV for a '0' at code 1
 splits rise with it, by about 40 mV at code 0. The whole run on commit 0adca9e gave 12.893 % at tt
 (trimmed, code 1), and 14.0, 9.5, 8.1 and 17.5 % at ss_cold, ff_hot, sf_cold and fs_hot, where no
 row judges it.
+
+Energy per access, fourth attempt: the control
+----------------------------------------------
+The control drew 1.33 pJ an access in the ctrl bench at tt (1.05 a read, 1.61 a write). A scratch
+copy of that bench gave each group of the control its own supply source (deck not kept): the kit
+data latches drew 0.51 pJ a write, the address and WEN latches with their inverters 0.25, the run
+state (a kit flip-flop, a clocked latch and two AND gates) 0.18, the five delay cells of the write
+pulse 0.30 a write and the path that made LATCH from SAE 0.18 a read. Each kit latch buffers its
+own clock twice, and each delay cell has two stages of 0.5 um long devices.
+
+The control was rebuilt around three leaf cells. ``queltra_addrlatch`` and ``queltra_datalatch``
+are rows of latches with one clock pair a row, a pass-gate input and a clocked feedback inverter.
+The run state is two static set-reset latches of kit NAND and NOR gates. ``queltra_writetimer``
+times the write pulse with a 0.15 um by 5 um NMOS that discharges about 10 fF, and a keeper holds
+its output until precharge returns. One delay cell ahead of it gives FB its lead, and the same
+cell falling after the wordline delays WREN, so a write switches two kit delay cells in place of
+six. LATCH rises with RDEN and falls as precharge returns, and a read ends once SAE has passed one
+dlygate4sd1. The control has 424 devices in place of 672.
+
+The ctrl bench at tt now gives 0.81 pJ a read, 0.93 pJ a write, 0.87 pJ an access and 0.014 pJ
+an idle cycle, and an idle cycle with every input moving draws 0.017 pJ in place of 0.059, as the
+closed latches no longer follow their inputs. The same split as above gave the address row with
+its lines 0.14 to 0.16 pJ, the data row 0.16 pJ a write, the run state 0.12 to 0.14 pJ, the delay
+cell with its two gates 0.09 pJ a write and the timer 0.03 pJ a write. The energy bench at tt and
+code 2 gives 2.877 pJ an access: control 0.88, columns 1.01, decoder 0.48, replica 0.25, timer
+0.16 and array 0.09 pJ, and 0.019 pJ for an idle cycle (``signoff sim signoff/queltra.toml energy
+--corner tt``), with the sense amplifier whose pass gates follow SAE alone.
+
+The timer's NMOS loses current when hot, as N3 does, so its pulse is longest at fs_hot, where
+write-1 is slowest. The ctrl bench gives a pulse of 2.98 ns at tt, 3.00 at sf_cold, 3.15 at
+ff_hot, 3.50 at ss_cold and 4.38 at fs_hot, against 3.06 to 4.52 ns before. A write ends 4.9 to
+7.2 ns after its edge (ff_hot, fs_hot), and BLB is back at 90 % of the supply 2.26 ns before the
+next edge at fs_hot. Every write1 row holds at every corner with 20 samples: the write-1 margin at
+mean - 3 sigma is 1.02 ns at ff_hot, the shortest pulse 2.86 ns at tt, the wordline leads the
+driver's release by 0.317 ns and FB leads precharge by 0.193 ns, both at ff_hot
+(``signoff sim signoff/queltra.toml write1 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 20``).
+
+Write timer that did not trip
+-----------------------------
+The first timer had its NMOS at 0.15 um by 10 um and 14 fF on its node. In a scratch run at every
+corner its output rose 6.04 to 6.61 ns after the start, each time just after the start input fell
+at 6 ns. The node had not reached the detector's threshold, and the falling gate pulled it down
+through the long device's gate-drain capacitance. At 5 um and about 10 fF the node crosses the
+threshold 2.6 to 4.1 ns after the start, rising with the temperature as the device's current falls.
+
+Wordlines up long after SAE in the new control
+----------------------------------------------
+In the first cut of the new control, the end of a read reset the run latch first, and RDEN fell
+only once run had fallen, five gates after the delay cell on SAE. The wordline fell 1.0 ns after
+SAE at tt (ctrl bench). RDEN could not take the reset directly, because the reset was released
+when RDEN fell and a run latch that had not yet fallen would have set again. The reset is now
+released by run itself, so it also enters the gate that holds RDEN, and the wordline falls 0.79 ns
+after SAE at tt and 0.59 ns at ff_hot (ctrl bench). In the macro at code 7 it falls 0.84 ns after
+SAE at tt and 0.62 ns at ff_hot, and LATCH falls 0.96 and 0.76 ns before SAE (short deck with the
+internal nodes saved, scratch runs).
+
+Idle energy that held an access's setup
+---------------------------------------
+The energy bench printed 0.72 pJ for an idle cycle, while a cycle with CEN high and every input
+still draws about 0.02 pJ. Its idle window was the cycle before the first access's edge, where the
+first access's inputs change, and the access window started at that edge, so it held 15 setups for
+16 accesses. Each access's window now starts where its inputs change, half a period before its
+edge, and the idle figure comes from the period before that, when nothing moves. The energy bench
+at tt gives 0.019 pJ for the idle cycle.
