@@ -429,7 +429,8 @@ what it does, and the budget stays on the pending list.
 Fifth attempt, fewer devices and shorter runs. The control's latch rows, static run state and
 write timer take it from 672 devices to 424, and the macro with its bench from 4,212 to 3,964
 PSP transistors. The short bench at tt took 4,328 Newton iterations over 69 ns against 4,433 over
-70 ns before these changes. write1 starts from the operating point in the
+70 ns before these changes, and 111 s of analysis against 116 s (81 s against 90 s of it in
+loading the devices, one run each on a machine with two other runs). write1 starts from the operating point in the
 low phase ahead of its write, with run held low by ``.ic``, and ends at 17 ns in place of 30 ns.
 A run at tt took 1,180 iterations against 1,780, with the pulse, margins and gaps timed from the
 same edge. Every macro run now prints its iterations, stops its clock after the last access and
