@@ -432,8 +432,9 @@ PSP transistors. The short bench at tt took 4,328 Newton iterations over 69 ns a
 70 ns before these changes, and 111 s of analysis against 116 s (81 s against 90 s of it in
 loading the devices, one run each on a machine with two other runs). write1 starts from the operating point in the
 low phase ahead of its write, with run held low by ``.ic``, and ends at 17 ns in place of 30 ns.
-A run at tt took 1,180 iterations against 1,780, and against a run of the same control after an
-idle cycle every margin and gap is within 15 ps at tt and ff_hot (scratch runs without mismatch). Every macro run now prints its iterations, stops its clock after the last access and
+With the new control a run at tt took 1,180 iterations against 1,664 after an idle cycle (1,780
+with the old control), and every margin and gap of the two runs is within 15 ps at tt and ff_hot
+(scratch runs without mismatch). Every macro run now prints its iterations, stops its clock after the last access and
 ends half a period after that access's sample (69 ns for the short bench in place of 70).
 
 Read and write error model
