@@ -23,13 +23,13 @@ C {opin.sym} -600 50 0 0 {name=p15 lab=QB3}
 C {opin.sym} -600 80 0 0 {name=p16 lab=QB4}
 C {iopin.sym} -600 110 0 0 {name=p17 lab=VDD}
 C {iopin.sym} -600 140 0 0 {name=p18 lab=VSS}
-T {row of five latches, one clock pair: open while g is high, q follows d, qb follows q} -600 -560 0 0 0.25 0.25 {}
+T {row of five latches on one clock pair, open while g is high, q follows d and qb follows q} -600 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MTN0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l0 lab=D0}
 C {lab_pin.sym} 20 -370 0 0 {name=l1 lab=X0}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=G}
 C {lab_pin.sym} 20 -400 0 0 {name=l3 lab=VSS}
-T {input pass gate, minimum: x has the whole low phase to follow d} 60 -410 0 0 0.2 0.2 {}
+T {input pass gate, minimum, as x has the whole low phase to follow d} 60 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MTP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l4 lab=D0}
 C {lab_pin.sym} 20 -270 0 0 {name=l5 lab=X0}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 20 630 0 0 {name=l41 lab=QB0}
 C {lab_pin.sym} -20 600 0 0 {name=l42 lab=Q0}
 C {lab_pin.sym} 20 600 0 0 {name=l43 lab=VDD}
-T {as q; qb follows q because the decoder is gated until the latch has closed} 60 590 0 0 0.2 0.2 {}
+T {as q, and qb may trail q as the decoder's enables stay low until the latch has closed} 60 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MQBN0 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l44 lab=QB0}
 C {lab_pin.sym} 20 730 0 0 {name=l45 lab=VSS}

@@ -9,13 +9,13 @@ C {ipin.sym} -600 -370 0 0 {name=p1 lab=PREB}
 C {opin.sym} -600 -340 0 0 {name=p2 lab=DONE}
 C {iopin.sym} -600 -310 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -600 -280 0 0 {name=p4 lab=VSS}
-T {write pulse timer: t falls slowly from start, done rises once it is low and holds until preb falls} -600 -560 0 0 0.25 0.25 {}
+T {write pulse timer, t falls slowly from start and done rises once it is low, holding until preb falls} -600 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MN1 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l0 lab=T}
 C {lab_pin.sym} 20 -370 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=START}
 C {lab_pin.sym} 20 -400 0 0 {name=l3 lab=VSS}
-T {long and narrow, a few ua; like n3 it is slowest hot, where write-1 is slowest} 60 -410 0 0 0.2 0.2 {}
+T {long and narrow for a small current, and like n3 slowest hot, where write-1 is slowest} 60 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MC l=0.8u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l4 lab=VSS}
 C {lab_pin.sym} 20 -270 0 0 {name=l5 lab=VSS}
@@ -44,4 +44,4 @@ C {lab_pin.sym} 420 -230 0 0 {name=l20 lab=T}
 C {lab_pin.sym} 420 -170 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 380 -200 0 0 {name=l22 lab=DONE}
 C {lab_pin.sym} 420 -200 0 0 {name=l23 lab=VSS}
-T {keeper: pulls t to ground once done rises, so done holds through the write's end} 460 -210 0 0 0.2 0.2 {}
+T {keeper, pulls t to ground once done rises, so done holds through the write's end} 460 -210 0 0 0.2 0.2 {}
