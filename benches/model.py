@@ -38,7 +38,8 @@ def main():
     print(NOTE, file=sys.stderr)
     print(f"sae_replica_ns = {predicted.timer.replica_ns:.5f}")
     print(f"sae_step_ps = {predicted.timer.step_ns * 1e3:.3f}")
-    print(f"sae_sigma_ps = {predicted.timer.sigma_ns * 1e3:.3f}")
+    for code, sigma in sorted(predicted.timer.sigma_ns.items()):
+        print(f"sae_sigma_code{code}_ps = {sigma * 1e3:.3f}")
     for value in model.VALUES:
         column_lines = predicted.columns[value]
         print(f"rate_{value}_mv_per_ns = {column_lines.nominal.rate_mv_per_ns:.1f}")

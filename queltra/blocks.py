@@ -19,6 +19,8 @@ COLUMN_PROBES = ("wl", "rwl", "sae", "blone", "blbone", "blzero", "blbzero", "qo
 LAST_CODE = 7
 WINDOW_POINTS = 91
 WINDOW_MARGIN_STEPS = 0.6
+SENSE_SPREAD_NS = 0.04
+SPREAD_CODE = 1
 SAMPLE_MARGIN_NS = 0.1
 READ_NS = 3.2
 WRITE_CELLS = 8
@@ -213,6 +215,7 @@ class Trace:
     wordline_ns: float  # from the start of the run
     lead_ns: dict  # 'one': 0, 'zero': RWL's half swing after WL's
     sense_ns: float  # None when SAE never rose
+    rise_ns: float  # SAE's 10 % point to its half swing, None when SAE never rose
     time_ns: np.ndarray
     split_mv: dict  # 'one' and 'zero'
     latch_mv: dict
@@ -259,12 +262,14 @@ def read_trace(path, vdd):
     if read_wordline is None:
         raise BlockError(f"{path}: the read wordline never rose")
     sense = _crossing(time, probe["sae"], vdd / 2, after=wordline)
+    start = _crossing(time, probe["sae"], vdd / 10, after=wordline)
 
     one_left, one_right, zero_left, zero_right = (probe[net] for net in LATCH_PROBES)
     split = {"one": 1e3 * (probe["blone"] - probe["blbone"]), "zero": 1e3 * (probe["blbzero"] - probe["blzero"])}
     latch = {"one": 1e3 * (one_left - one_right), "zero": 1e3 * (zero_right - zero_left)}
     return Trace(wordline_ns=wordline, lead_ns={"one": 0.0, "zero": read_wordline - wordline},
-                 sense_ns=None if sense is None else sense - wordline, time_ns=time - wordline,
+                 sense_ns=None if sense is None else sense - wordline,
+                 rise_ns=None if sense is None or start is None else sense - start, time_ns=time - wordline,
                  split_mv=split, latch_mv=latch, q_one=float(probe["qone"][-1]), q_zero=float(probe["qzero"][-1]))
 
 
@@ -273,6 +278,7 @@ def _trim_levels(code, vdd):
 
 
 def _column_body(codes, vdd, stop_ns, stop_at_sense):
+    """Runs at each code in turn; stop_at_sense is True, False, or the codes whose run ends at SAE."""
     lines = [f".include {ROOT / level}" for level in COLUMN_LEVELS]
     lines += [f".include {BENCHES / 'column.inc'}", "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(vdd) " + " ".join(f"v({net})" for net in COLUMN_PROBES)]
@@ -281,7 +287,7 @@ def _column_body(codes, vdd, stop_ns, stop_at_sense):
         for bit, level in enumerate(_trim_levels(code, vdd)):
             lines.append(f"alter vtrim{bit} dc = {level:g}")
         lines.append("delete all")
-        if stop_at_sense:
+        if stop_at_sense is True or (stop_at_sense and code in stop_at_sense):
             lines.append(f"stop when v(sae) > {0.9 * vdd:g}")
         lines += [f"tran 20p {stop_ns:g}n uic", f"wrdata code{code}.txt {probes}", "destroy all"]
     lines += [".endc", ".end"]
@@ -293,24 +299,32 @@ class ColumnRun:
     """Nominal column runs: SAE time at each code run, and the bitlines of the last code's run."""
 
     sense_ns: dict  # code: SAE half swing, ns from the wordline's
+    rise_ns: dict  # code: SAE's 10 % point to its half swing
     split_mv: dict  # code: {'one': mV, 'zero': mV} at that code's SAE, in its own run
     trace: Trace  # of the last code, whose SAE comes after every other
 
     @property
-    def window_ns(self):
-        """SAE times of the first and last code run, widened so the model can fit around each end."""
-        low, high = min(self.sense_ns.values()), max(self.sense_ns.values())
-        margin = WINDOW_MARGIN_STEPS * (high - low) / (max(self.sense_ns) - min(self.sense_ns))
-        return low - margin, high + margin
+    def step_ns(self):
+        return (max(self.sense_ns.values()) - min(self.sense_ns.values())) / (max(self.sense_ns) - min(self.sense_ns))
 
-    def grid_ns(self):
-        return np.linspace(*self.window_ns, WINDOW_POINTS)
+    def grid_ns(self, latch=False):
+        """Times from WL that the model fits over: from before the first code's SAE to the last code's.
+
+        The latch's inputs hold the bitlines only until SAE's 10 % point, where the pass gates start
+        to close, so the latch's grid ends there, less the mismatch samples' spread of SAE.
+        """
+        low, high = min(self.sense_ns.values()), max(self.sense_ns.values())
+        low -= WINDOW_MARGIN_STEPS * self.step_ns
+        if latch:
+            low -= self.rise_ns[min(self.rise_ns)]
+            high -= self.rise_ns[max(self.rise_ns)] + SENSE_SPREAD_NS
+        return np.linspace(low, high, WINDOW_POINTS)
 
     def discharge_points(self):
         """Bitline and latch split of each column over the window that the codes span, for the model's fit."""
-        grid = self.grid_ns()
         leads = self.trace.lead_ns
-        return self.trace.points(grid, self.trace.split_mv, leads), self.trace.points(grid, self.trace.latch_mv, leads)
+        return (self.trace.points(self.grid_ns(), self.trace.split_mv, leads),
+                self.trace.points(self.grid_ns(latch=True), self.trace.latch_mv, leads))
 
 
 def column_run(setup, codes=(0, LAST_CODE)):
@@ -319,39 +333,44 @@ def column_run(setup, codes=(0, LAST_CODE)):
         raise BlockError(f"column: codes {codes} must be two or more, in rising order")
     run, _ = _simulate(setup, "column", "column: split against time at trim codes " + ", ".join(map(str, codes)),
                        _column_body(codes, setup.vdd, stop_ns=3.5, stop_at_sense=True))
-    sense, split = {}, {}
+    sense, rise, split = {}, {}, {}
     for code in codes:
         trace = read_trace(run / f"code{code}.txt", setup.vdd)
-        if trace.sense_ns is None:
+        if trace.sense_ns is None or trace.rise_ns is None:
             raise BlockError(f"column: SAE never rose at code {code}")
         sense[code] = trace.sense_ns
+        rise[code] = trace.rise_ns
         split[code] = trace.split_at(trace.sense_ns)
-    return ColumnRun(sense_ns=sense, split_mv=split, trace=trace)
+    return ColumnRun(sense_ns=sense, rise_ns=rise, split_mv=split, trace=trace)
 
 
 def cell_samples(setup, column, seeds):
-    """Latch split of each column over the codes' window, and the SAE time, for each fixed-seed mismatch sample.
+    """Latch split of each column over the codes' window, and the SAE times, for each fixed-seed mismatch sample.
 
-    Each sample runs at the last code, so SAE comes after the window. The splits are timed from the
-    sample's own wordlines, so the replica's and timer's mismatch reach the model only through the
-    spread of the SAE times.
+    Each sample runs at the last code, so SAE comes after the window, then at code 1 until SAE, so
+    the spread of SAE is known at both ends of the slow detector's codes. The splits are timed from
+    the sample's own wordlines, so the replica's and timer's mismatch reach the model only through
+    the spread of the SAE times.
     """
-    grid = column.grid_ns()
-    stop_ns = column.trace.wordline_ns + grid[-1] + SAMPLE_MARGIN_NS
+    grid = column.grid_ns(latch=True)
+    stop_ns = column.trace.wordline_ns + max(column.sense_ns.values()) + SAMPLE_MARGIN_NS
     code = max(column.sense_ns)
-    samples, sense = [], []
+    samples, sense = [], {SPREAD_CODE: [], code: []}
     for seed in seeds:
-        run, _ = _simulate(setup, f"cells_seed{seed}", f"cells: column split at trim code {code}, mismatch seed {seed}",
-                           _column_body([code], setup.vdd, stop_ns=stop_ns, stop_at_sense=False),
+        run, _ = _simulate(setup, f"cells_seed{seed}",
+                           f"cells: column split at trim code {code}, SAE at code {SPREAD_CODE}, mismatch seed {seed}",
+                           _column_body([code, SPREAD_CODE], setup.vdd, stop_ns=stop_ns, stop_at_sense={SPREAD_CODE}),
                            header=mismatch_header(setup.header, seed))
         trace = read_trace(run / f"code{code}.txt", setup.vdd)
-        if trace.sense_ns is None:
+        early = read_trace(run / f"code{SPREAD_CODE}.txt", setup.vdd)
+        if trace.sense_ns is None or early.sense_ns is None:
             raise BlockError(f"{run.name}: SAE never rose within the run")
         if any(trace.time_ns[-1] - trace.lead_ns[value] < grid[-1] - column.trace.lead_ns[value]
                for value in model.VALUES):
             raise BlockError(f"{run.name}: run ends {trace.time_ns[-1]:.4f} ns after its wordline, before the window")
         samples.append(trace.points(grid, trace.latch_mv, column.trace.lead_ns))
-        sense.append(trace.sense_ns)
+        sense[code].append(trace.sense_ns)
+        sense[SPREAD_CODE].append(early.sense_ns)
     return samples, sense
 
 
@@ -405,7 +424,9 @@ def build_model(setup, cell_seeds, offset_seeds):
     offsets = offset_samples(setup, offset_seeds)
     noise = noise_run(setup)
     nominal, latch = column.discharge_points()
-    return column, model.build(column.sense_ns, nominal, latch, samples, sense, column.trace.lead_ns, offsets, noise)
+    rise = (column.rise_ns[min(column.rise_ns)], column.rise_ns[max(column.rise_ns)])
+    return column, model.build(column.sense_ns, nominal, latch, samples, sense, column.trace.lead_ns, offsets, noise,
+                               rise_ns=rise)
 
 
 # write-0 inside the real pulse

@@ -61,32 +61,59 @@ def local_discharge(points, center_ns, half_width_ns):
     """The discharge line through the points of a (time_ns, split_mv) pair within half_width of center.
 
     The latch's inputs lag the bitlines through the pass gates, so the split bends upward over the
-    first tens of ps; a line through the whole window of the codes overstates the split at code 0.
+    first tens of ps, and a '0' at the latch flattens once its PMOS pass gate stops passing the
+    bitline's fall. A line through the whole window of the codes misses both, so each code takes
+    its own line. A time past the end of the points, by up to twice the window, takes the line
+    through the five points nearest to it.
     """
     time_ns = _numbers(points[0], "discharge time", least=3)
     split_mv = _numbers(points[1], "discharge split", least=3)
     if time_ns.shape != split_mv.shape:
         raise ModelError(f"discharge: {time_ns.size} times against {split_mv.size} splits")
-    near = np.abs(time_ns - center_ns) <= half_width_ns
+    distance = np.abs(time_ns - center_ns)
+    near = distance <= half_width_ns
     if np.count_nonzero(near) < 3:
-        raise ModelError(f"discharge: {np.count_nonzero(near)} points within {half_width_ns:.4f} ns of "
-                         f"{center_ns:.4f} ns, at least 3 needed")
-    return fit_discharge(time_ns[near], split_mv[near])
+        if np.min(distance) > 4 * half_width_ns:
+            raise ModelError(f"discharge: no point within {4 * half_width_ns:.4f} ns of {center_ns:.4f} ns")
+        near = distance <= np.sort(distance)[4]
+    time_ns, split_mv = time_ns[near], split_mv[near]
+    if np.ptp(time_ns) <= 0:
+        raise ModelError("discharge: every point at one time")
+    rate, offset = np.polyfit(time_ns, split_mv, 1)
+    start = -offset / rate if rate != 0 else center_ns
+    return Discharge(rate_mv_per_ns=float(rate), start_ns=float(start))
 
 
 @dataclass(frozen=True)
 class Timer:
     """t_SAE(code) = t_replica + code * t_step, in ns from the wordline's half swing.
 
-    sigma_ns is the spread of t_SAE over replica and timer mismatch.
+    sigma_ns is the spread of t_SAE over replica and timer mismatch, {code: ns} at two codes and
+    taken on the line between them for the others (code 0 takes the lower code's), and rise_ns the
+    time from SAE's 10 % point, where the pass gates start to close on the latch, to its half swing
+    at code 0 and at the last code, taken between them for the others.
     """
 
     replica_ns: float
     step_ns: float
-    sigma_ns: float = 0.0
+    sigma_ns: dict = None
+    rise_ns: tuple = (0.0, 0.0)
+
+    def sigma_at(self, code):
+        if not self.sigma_ns:
+            return 0.0
+        (low, low_sigma), (high, high_sigma) = sorted(self.sigma_ns.items())[0], sorted(self.sigma_ns.items())[-1]
+        code = max(_code(code), low)
+        if high == low:
+            return low_sigma
+        return low_sigma + (high_sigma - low_sigma) * (code - low) / (high - low)
 
     def sense_ns(self, code):
         return self.replica_ns + _code(code) * self.step_ns
+
+    def rise_at(self, code):
+        first, last = self.rise_ns
+        return first + (last - first) * _code(code) / CODES[-1]
 
 
 def timer_from_codes(sense_ns):
@@ -229,26 +256,32 @@ class Model:
     def _time(self, code, value):
         return self.timer.sense_ns(code) - self.columns[value].lead_ns
 
-    def line(self, points, code, value):
-        """The discharge line of one set of points around this code's SAE, half a step either side."""
-        return local_discharge(points, self._time(code, value), self.timer.step_ns / 2)
+    def _latch_time(self, code, value):
+        return self._time(code, value) - self.timer.rise_at(code)
+
+    def _line(self, points, time_ns):
+        return local_discharge(points, time_ns, self.timer.step_ns / 4)
 
     def split_mv(self, code, value):
-        """Bitline split at SAE, the figure that the specification names."""
-        return self.line(self.columns[value].nominal, code, value).split_mv(self._time(code, value))
+        """Bitline split at SAE's half swing, the figure that the specification names."""
+        time = self._time(code, value)
+        return self._line(self.columns[value].nominal, time).split_mv(time)
 
     def latch_split_mv(self, code, value):
-        """Split at the sense latch's inputs at SAE, the figure that decides the read."""
-        return self.line(self.columns[value].latch, code, value).split_mv(self._time(code, value))
+        """Split at the sense latch's inputs at SAE's 10 % point, the figure that decides the read."""
+        time = self._latch_time(code, value)
+        return self._line(self.columns[value].latch, time).split_mv(time)
 
     def split_sigma_mv(self, code, value):
         """Cell mismatch spread of the latch split at SAE, at its upper confidence bound."""
-        samples = [self.line(points, code, value) for points in self.columns[value].samples]
-        return upper_sigma(split_sigma_mv(samples, self._time(code, value)), len(samples) - 1)
+        time = self._latch_time(code, value)
+        samples = [self._line(points, time) for points in self.columns[value].samples]
+        return upper_sigma(split_sigma_mv(samples, time), len(samples) - 1)
 
     def timing_sigma_mv(self, code, value):
-        """The spread of t_SAE turned into split by the latch's slope at SAE."""
-        return self.line(self.columns[value].latch, code, value).rate_mv_per_ns * self.timer.sigma_ns
+        """The spread of t_SAE turned into split by the latch's slope at SAE (none where it has flattened)."""
+        time = self._latch_time(code, value)
+        return max(self._line(self.columns[value].latch, time).rate_mv_per_ns, 0.0) * self.timer.sigma_at(code)
 
     def sigma_mv(self, code, value):
         return total_sigma_mv(self.split_sigma_mv(code, value), self.timing_sigma_mv(code, value),
@@ -280,23 +313,30 @@ class Model:
         return [self.bit_failure(code, self.worst(code)) for code in CODES]
 
 
-def build(sense_ns, nominal, latch, samples, sample_sense_ns, leads_ns, offsets_mv, noise_mv):
+def build(sense_ns, nominal, latch, samples, sample_sense_ns, leads_ns, offsets_mv, noise_mv, rise_ns=(0.0, 0.0)):
     """The model from its block runs.
 
     sense_ns: {code: SAE time from WL} of the nominal column run
     nominal, latch: {'one': (time_ns, split_mv), 'zero': ...} of the nominal run over the codes'
     window, on the bitlines and at the latch's inputs, with times from each value's own wordline
     samples: a list of latch dicts such as latch, one for each mismatch sample
-    sample_sense_ns: SAE time of each mismatch sample at one code, from its own WL
+    sample_sense_ns: {code: SAE times of the mismatch samples at that code, from their own WL}, at one or two codes
     leads_ns: {'one': 0, 'zero': RWL after WL} of the nominal run
+    rise_ns: SAE's 10 % point to its half swing in the nominal runs of code 0 and of the last code
     """
-    for name, count in (("mismatch samples", len(samples)), ("sense-enable samples", len(sample_sense_ns)),
-                        ("offset samples", len(offsets_mv))):
+    if not 1 <= len(sample_sense_ns) <= 2:
+        raise ModelError(f"model: sense-enable samples at {len(sample_sense_ns)} codes, one or two needed")
+    counts = [("mismatch samples", len(samples)), ("offset samples", len(offsets_mv))]
+    counts += [(f"sense-enable samples at code {code}", len(times)) for code, times in sample_sense_ns.items()]
+    for name, count in counts:
         if count < LEAST_SAMPLES:
             raise ModelError(f"model: {count} {name}, at least {LEAST_SAMPLES} needed")
     line = timer_from_codes(sense_ns)
-    timer = Timer(replica_ns=line.replica_ns, step_ns=line.step_ns,
-                  sigma_ns=upper_sigma(sense_sigma_ns(sample_sense_ns), len(sample_sense_ns) - 1))
+    rise_ns = tuple(float(rise) for rise in rise_ns)
+    if len(rise_ns) != 2 or not all(math.isfinite(rise) and rise >= 0 for rise in rise_ns):
+        raise ModelError(f"model: SAE rise {rise_ns!r} ns at the first and last code")
+    spread = {_code(code): upper_sigma(sense_sigma_ns(times), len(times) - 1) for code, times in sample_sense_ns.items()}
+    timer = Timer(replica_ns=line.replica_ns, step_ns=line.step_ns, sigma_ns=spread, rise_ns=rise_ns)
     columns = {}
     for value in VALUES:
         try:

@@ -133,7 +133,7 @@ def synthetic(one_rates=(450.0, 550.0), offsets=(10.0, -10.0), noise=0.0, sense=
     latch = {weak: line(500.0, 0.1), strong: line(1000.0, 0.0)}
     samples = [{weak: line(rate, 0.1), strong: line(1000.0, 0.0)} for rate in one_rates for _ in range(count)]
     leads = {weak: 0.0, strong: lead}
-    return model.build({0: 0.30, 7: 0.44}, nominal, latch, samples, [t for t in sense for _ in range(count)],
+    return model.build({0: 0.30, 7: 0.44}, nominal, latch, samples, {7: [t for t in sense for _ in range(count)]},
                        leads, [offset for offset in offsets for _ in range(count)], noise)
 
 
@@ -189,6 +189,23 @@ def test_model_known_answers():
     assert synthetic(one_rates=(495.0, 505.0), offsets=(2.0, -2.0)).beyond_bound(7)
 
 
+def test_timing_spread_between_two_codes():
+    # 10 ps at code 1 and 40 ps at code 7 (before their bounds), so 25 ps at code 4 and 10 at code 0
+    built = synthetic()
+    spread = {1: [0.30, 0.32] * 15, 7: [0.40, 0.48] * 15}
+    timed = model.build({0: 0.30, 7: 0.44}, {"one": line(1000.0, 0.1), "zero": line(2000.0, 0.0)},
+                        {"one": line(500.0, 0.1), "zero": line(1000.0, 0.0)},
+                        [{"one": line(500.0, 0.1), "zero": line(1000.0, 0.0)}] * 30, spread,
+                        {"one": 0.0, "zero": 0.05}, [10.0, -10.0] * 15, 0.0)
+    bound = math.sqrt(30 / 29) * math.sqrt(29 / CHI2_LOW_29)
+    assert timed.timer.sigma_at(1) == pytest.approx(0.010 * bound, rel=1e-3)
+    assert timed.timer.sigma_at(0) == pytest.approx(0.010 * bound, rel=1e-3)
+    assert timed.timer.sigma_at(7) == pytest.approx(0.040 * bound, rel=1e-3)
+    assert timed.timer.sigma_at(4) == pytest.approx(0.025 * bound, rel=1e-3)
+    assert timed.timing_sigma_mv(4, "one") == pytest.approx(500 * 0.025 * bound, rel=1e-3)
+    assert built.timer.sigma_at(0) == built.timer.sigma_at(7)
+
+
 def test_model_picks_the_weaker_column_in_either_order():
     weak_one = synthetic()
     weak_zero = synthetic(swap=True)
@@ -207,7 +224,7 @@ def test_model_refuses_missing_inputs():
     built = synthetic()
     with pytest.raises(ModelError):
         model.build({0: 0.30, 7: 0.44}, {"one": line(1000.0, 0.1)}, {"one": line(500.0, 0.1)},
-                    [{"one": line(500.0, 0.1)}] * 30, [0.4] * 30, {"one": 0.0}, [10.0, -10.0] * 15, 0.0)
+                    [{"one": line(500.0, 0.1)}] * 30, {7: [0.4] * 30}, {"one": 0.0}, [10.0, -10.0] * 15, 0.0)
     assert built.z(0, "one") > 0
 
 
@@ -219,7 +236,7 @@ def test_local_lines_follow_a_bent_split():
     curve = (time, bent)
     built = model.build({0: 0.30, 7: 0.44}, {"one": curve, "zero": line(2000.0, 0.0)},
                         {"one": curve, "zero": line(1000.0, 0.0)}, [{"one": curve, "zero": line(1000.0, 0.0)}] * 30,
-                        [0.40, 0.42] * 15, {"one": 0.0, "zero": 0.0}, [10.0, -10.0] * 15, 0.0)
+                        {7: [0.40, 0.42] * 15}, {"one": 0.0, "zero": 0.0}, [10.0, -10.0] * 15, 0.0)
     # 10 mV at code 0 and 112 mV at code 7; one line through the codes' window gives 4.5 mV at code 0
     assert built.latch_split_mv(0, "one") == pytest.approx(10.0, abs=1.5)
     assert built.latch_split_mv(7, "one") == pytest.approx(112.0, rel=1e-6)
