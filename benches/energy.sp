@@ -1,8 +1,5 @@
 energy: whole macro at tt, 16 accesses of random data, half writes and half reads, at the code kept at tt
 .include ../spice/queltra_leaves.spice
-.include ../build/netlist/queltra_addrlatch.spice
-.include ../build/netlist/queltra_datalatch.spice
-.include ../build/netlist/queltra_writetimer.spice
 .include ../spice/queltra.spice
 .include sg13g2_stdcell.spice
 .include ../build/stimulus/random.inc

@@ -1,8 +1,5 @@
 march: whole macro at code 7, checkerboard, its inverse and the march order at 10 ns
 .include ../spice/queltra_leaves.spice
-.include ../build/netlist/queltra_addrlatch.spice
-.include ../build/netlist/queltra_datalatch.spice
-.include ../build/netlist/queltra_writetimer.spice
 .include ../spice/queltra.spice
 .include sg13g2_stdcell.spice
 .include ../build/stimulus/march.inc

@@ -41,11 +41,7 @@ def main():
     for code, sigma in sorted(predicted.timer.sigma_ns.items()):
         print(f"sae_sigma_code{code}_ps = {sigma * 1e3:.3f}")
     for value in model.VALUES:
-        column_lines = predicted.columns[value]
-        print(f"rate_{value}_mv_per_ns = {column_lines.nominal.rate_mv_per_ns:.1f}")
-        print(f"latch_rate_{value}_mv_per_ns = {column_lines.latch.rate_mv_per_ns:.1f}")
-        print(f"start_{value}_ns = {column_lines.nominal.start_ns:.5f}")
-        print(f"lead_{value}_ns = {column_lines.lead_ns:.5f}")
+        print(f"lead_{value}_ns = {predicted.columns[value].lead_ns:.5f}")
     print(f"fit_error_pct = {error:.3f}")
     print(f"offset_sigma_mv = {predicted.offset_sigma_mv:.3f}")
     print(f"noise_mv = {predicted.noise_mv:.4f}")

@@ -1,8 +1,5 @@
 short: whole macro at code 7, two writes and two reads, for the simulation rate
 .include ../spice/queltra_leaves.spice
-.include ../build/netlist/queltra_addrlatch.spice
-.include ../build/netlist/queltra_datalatch.spice
-.include ../build/netlist/queltra_writetimer.spice
 .include ../spice/queltra.spice
 .include sg13g2_stdcell.spice
 .include ../build/stimulus/short.inc

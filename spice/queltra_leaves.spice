@@ -5,4 +5,7 @@
 .include ../build/netlist/queltra_sense.spice
 .include ../build/netlist/queltra_repcell.spice
 .include ../build/netlist/queltra_timer.spice
+.include ../build/netlist/queltra_addrlatch.spice
+.include ../build/netlist/queltra_datalatch.spice
+.include ../build/netlist/queltra_writetimer.spice
 .include ../netlist/queltra_array.spice
