@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from queltra import energy
 from queltra.readback import measure, read_sequence, read_waveform
-from queltra.run import folder, supply
+from queltra.run import folder, newton_iterations, supply
 
 
 def main():
@@ -17,8 +17,10 @@ def main():
         accesses = read_sequence(run / "sequence.txt")
         readback = measure(read_waveform(run / "readback.txt"), accesses, vdd)
         supplies = energy.read_supplies(run / "supplies.txt")
+        iterations = newton_iterations(run / "run.log")
     except (OSError, ValueError) as error:
         sys.exit(f"energy: {error}")
+    print(f"newton_iterations = {iterations}")
     print(f"errors = {readback.errors}")
     if readback.errors:
         sys.exit(f"energy: {readback.errors} wrong bits in the reads, so no energy is printed")

@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from queltra.readback import measure_run
-from queltra.run import folder, supply
+from queltra.run import folder, newton_iterations, supply
 
 
 def main():
@@ -13,8 +13,10 @@ def main():
 
     try:
         result = measure_run(run, vdd)
+        iterations = newton_iterations(run / "run.log")
     except (OSError, ValueError) as error:
         sys.exit(f"readback: {error}")
+    print(f"newton_iterations = {iterations}")
 
     lines, failure = result.figures()
     print("\n".join(lines))

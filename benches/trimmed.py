@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from queltra import blocks, engine, model, pattern
 from queltra.readback import measure_run
+from queltra.run import newton_iterations
 from queltra.waveform import measure_pulses, measure_splits, probe_names, read_probes, shortest_pulse, smallest_split
 
 CELL_SEEDS = range(1, 1 + model.LEAST_SAMPLES)
@@ -147,6 +148,11 @@ def main():
     failures = []
 
     # each figure stands alone, so one failed measurement leaves the others printed
+    try:
+        print(f"newton_iterations = {newton_iterations(run / 'ngspice.log')}")
+    except (OSError, ValueError) as error:
+        failures.append(f"iterations: {error}")
+
     correct = False
     try:
         readback = measure_run(run, vdd)

@@ -99,6 +99,7 @@ def run_post(folder, level=None):
     accesses = pattern.random_accesses()
     write_run(folder, synthesize(accesses, level=level), sequence="random")
     write_supplies(folder, constant_supplies([100e-6] * 6, stop_ns=(pattern.IDLE_CYCLES + len(accesses) + 1) * 10))
+    (folder / "run.log").write_text("Transient iterations = 21345\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
     return subprocess.run([sys.executable, str(ROOT / "benches/energy_post.py")], env=environment,
                           capture_output=True, text=True)
@@ -109,6 +110,7 @@ def test_post_prints_energy_after_right_reads(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "errors = 0" in result.stdout
     assert "energy_pj = 7.2000" in result.stdout
+    assert "newton_iterations = 21345" in result.stdout
 
 
 def test_post_prints_no_energy_after_a_wrong_read(tmp_path):

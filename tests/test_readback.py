@@ -332,6 +332,8 @@ def test_missing_clock_raises():
 # post
 
 def run_post(folder):
+    if not (folder / "run.log").exists():
+        (folder / "run.log").write_text("Total iterations = 4209\nTransient iterations = 3738\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
     return subprocess.run([sys.executable, str(ROOT / "benches" / "readback_post.py")],
                           capture_output=True, text=True, cwd=ROOT, env=environment)
@@ -349,6 +351,15 @@ def test_post_passes_a_complete_run(tmp_path):
     assert printed["errors"] == "0"
     assert printed["reads_measured"] == printed["reads_expected"] == "2"
     assert float(printed["read_access_ns"]) == pytest.approx(DELAY, abs=TOLERANCE)
+    assert printed["newton_iterations"] == "3738"
+
+
+def test_post_fails_without_the_iteration_count(tmp_path):
+    write_run(tmp_path, synthesize(pattern.short()))
+    (tmp_path / "run.log").write_text("Total iterations = 4209\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "newton_iterations" not in result.stdout
 
 
 def test_post_fails_a_missing_read(tmp_path):
