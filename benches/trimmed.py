@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 from queltra import blocks, engine, model, pattern
 from queltra.readback import measure_run
 from queltra.run import newton_iterations
-from queltra.waveform import measure_pulses, measure_splits, probe_names, read_probes, shortest_pulse, smallest_split
+from queltra.waveform import (measure_pulses, measure_read_lags, measure_splits, probe_names, read_probes,
+                              read_read_wordlines, read_wordline_names, shortest_pulse, smallest_split)
 
 CELL_SEEDS = range(1, 1 + model.LEAST_SAMPLES)
 OFFSET_SEEDS = range(1, 1 + model.LEAST_SAMPLES)
@@ -19,6 +20,7 @@ CELLS = ["queltra_bitcell", "queltra_rowdrv", "queltra_precharge", "queltra_sens
          "queltra_timer", "queltra_array"]
 FAILURE = re.compile(r"error|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
 PROBES = "probes.txt"
+READ_WORDLINES = "read_wordlines.txt"
 NOTE = ("note: the model's noise term is an estimate from .noise, because ngspice devices are silent in "
         "transient")
 
@@ -46,6 +48,7 @@ def deck(header, netlist, stimulus, kit, sequence, code):
     stdcells = kit / blocks.STDCELLS
     clock_and_q = " ".join(["v(clk)"] + [f"v(q{bit})" for bit in range(pattern.BITS)])
     probes = " ".join(probe_names())
+    read_wordlines = " ".join(read_wordline_names())
     bits = " ".join(f"trim{bit}={(code >> bit) & 1}" for bit in range(3))
     return f"""trimmed: whole macro at code {code}, {sequence} sequence at {pattern.PERIOD_NS:g} ns
 .include {header}
@@ -61,6 +64,7 @@ def deck(header, netlist, stimulus, kit, sequence, code):
 
 .save {clock_and_q}
 .save {probes}
+.save {read_wordlines}
 
 .control
 set wr_singlescale
@@ -69,6 +73,7 @@ tran 0.1n $&stop
 rusage all
 wrdata readback.txt {clock_and_q}
 wrdata {PROBES} {probes}
+wrdata {READ_WORDLINES} {read_wordlines}
 .endc
 .end
 """
@@ -86,7 +91,7 @@ def simulate(run):
                 if FAILURE.search(line) and not line.lstrip().lower().startswith("warning")]
     if failures:
         raise BenchError(f"ngspice: {failures[0]} (and {len(failures) - 1} more lines), see {log}")
-    for name in ("readback.txt", PROBES):
+    for name in ("readback.txt", PROBES, READ_WORDLINES):
         if not (run / name).is_file():
             raise BenchError(f"ngspice wrote no {name}, see {log}")
 
@@ -134,7 +139,7 @@ def main():
         code = found.code
         print(f"trim_code = {code}")
 
-        for stale in ("readback.txt", PROBES, "ngspice.log"):
+        for stale in ("readback.txt", PROBES, READ_WORDLINES, "ngspice.log"):
             (run / stale).unlink(missing_ok=True)
         (run / "sequence.txt").write_text(sequence + "\n")
         (run / "header.spice").write_text(setup.header)
@@ -187,6 +192,17 @@ def main():
             print(f"model_split_error_pct = {max(errors.values()):.3f}")
         except (ValueError, model.ModelError) as error:
             failures.append(f"split: {error}")
+
+    # the '0' reads through RWL, so the model times it from RWL; the macro's lag is printed beside the
+    # column run's, because a different lag moves the '0' split
+    if probes is not None:
+        try:
+            lags = measure_read_lags(probes, *read_read_wordlines(run / READ_WORDLINES), accesses, vdd)
+            print(f"rwl_lag_ns = {sum(lags) / len(lags):.4f}")
+            print(f"model_rwl_lag_ns = {predicted.columns['zero'].lead_ns:.4f}")
+            print(f"rwl lag from {min(lags):.4f} to {max(lags):.4f} ns over {len(lags)} reads", file=sys.stderr)
+        except (OSError, ValueError) as error:
+            failures.append(f"read wordlines: {error}")
 
     if probes is not None:
         try:

@@ -56,6 +56,22 @@ def probe_names(instance=INSTANCE):
     return [f"v({instance}.{net})" for net in nets]
 
 
+def read_wordline_names(instance=INSTANCE):
+    return [f"v({instance}.rwl{word})" for word in range(pattern.WORDS)]
+
+
+def read_read_wordlines(path, instance=INSTANCE):
+    """Time in ns and the read wordlines, one row per word, from a file written by wrdata with wr_singlescale and wr_vecnames."""
+    expected = ["time"] + read_wordline_names(instance)
+    header, data = read_table(path, WaveformError)
+    if header is None or [name.lower() for name in header] != expected or data.shape[1] != len(expected):
+        raise WaveformError(f"{path}: columns do not name time and rwl0 to rwl{pattern.WORDS - 1} in order")
+    data = data[increasing(data[:, 0], path, WaveformError)]
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: value not finite")
+    return data[:, 0] * 1e9, data[:, 1:].T
+
+
 def read_probes(path, instance=INSTANCE):
     """Read the probe file written by wrdata with wr_singlescale and wr_vecnames."""
     expected = ["time"] + probe_names(instance)
@@ -156,6 +172,27 @@ def measure_pulses(probes, accesses, vdd, period_ns=pattern.PERIOD_NS):
                                 f"of access {number} (write, ends {stop:g} ns)")
         pulses.append(Pulse(number, start, access.address, rise, fall))
     return tuple(pulses)
+
+
+def measure_read_lags(probes, read_time_ns, read_wordlines, accesses, vdd, period_ns=pattern.PERIOD_NS):
+    """RWL's rising half swing after WL's, for the addressed row of each read, in ns."""
+    threshold = vdd / 2
+    lags = []
+    for number, access in enumerate(accesses):
+        if access.write:
+            continue
+        start, stop = _cycle(probes, number, period_ns)
+        rise = _first_within(crossings(probes.time_ns, probes.wordlines[access.address], threshold, rising=True),
+                             start, stop)
+        read_rise = _first_within(crossings(read_time_ns, read_wordlines[access.address], threshold, rising=True),
+                                  start, stop)
+        if rise is None or read_rise is None:
+            raise CrossingError(f"wl{access.address} or rwl{access.address} does not rise within the cycle of "
+                                f"access {number} (read, {start:g} to {stop:g} ns)")
+        lags.append(read_rise - rise)
+    if not lags:
+        raise ValueError("no read in the sequence")
+    return tuple(lags)
 
 
 def smallest_split(splits):

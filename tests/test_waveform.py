@@ -4,8 +4,9 @@ import pytest
 from queltra import pattern
 from queltra.pattern import Access
 from queltra.readback import ReadbackError, TruncatedError, WaveformError
-from queltra.waveform import (CrossingError, check_probes, measure_pulses, measure_splits, probe_names,
-                              read_probes, shortest_pulse, smallest_split)
+from queltra.waveform import (CrossingError, check_probes, measure_pulses, measure_read_lags, measure_splits,
+                              probe_names, read_probes, read_read_wordlines, read_wordline_names, shortest_pulse,
+                              smallest_split)
 
 VDD = 1.2
 RAMP = 0.1
@@ -261,3 +262,50 @@ def test_missing_file_raises(tmp_path):
 def test_errors_share_the_readback_base():
     assert issubclass(CrossingError, ReadbackError)
     assert issubclass(WaveformError, ReadbackError)
+
+
+# read wordlines
+
+def read_wordlines(waveform, lag=lambda word: 0.06):
+    """Read wordlines that follow each wordline by lag(word) ns."""
+    time, wordlines = waveform[0], waveform[4]
+    return np.array([np.interp(time - lag(word), time, line) for word, line in enumerate(wordlines)])
+
+
+def test_read_lag_known_answer():
+    waveform = synthesize(SHORT)
+    lags = measure_read_lags(probes(waveform), waveform[0], read_wordlines(waveform), SHORT, VDD)
+    assert lags == pytest.approx((0.06, 0.06), abs=0.002)
+
+
+@pytest.mark.parametrize("early, late", [(3, 12), (12, 3)])
+def test_read_lag_per_read_in_either_order(early, late):
+    waveform = synthesize(SHORT)
+    lag = {early: -0.04, late: 0.09}
+    lags = measure_read_lags(probes(waveform), waveform[0], read_wordlines(waveform, lambda word: lag.get(word, 0.0)),
+                             SHORT, VDD)
+    # the short sequence reads word 3 and then word 12
+    assert lags == pytest.approx((lag[3], lag[12]), abs=0.002)
+
+
+def test_read_wordline_that_never_rises_raises():
+    waveform = synthesize(SHORT)
+    lines = read_wordlines(waveform)
+    lines[12] = 0.0
+    with pytest.raises(CrossingError):
+        measure_read_lags(probes(waveform), waveform[0], lines, SHORT, VDD)
+
+
+def test_read_wordline_file(tmp_path):
+    waveform = synthesize(SHORT)
+    lines = read_wordlines(waveform)
+    titles = ["time"] + read_wordline_names()
+    rows = [" " + " ".join(f"{value:.8e}" for value in row) for row in np.column_stack([waveform[0] * 1e-9] + list(lines))]
+    path = tmp_path / "read_wordlines.txt"
+    path.write_text("\n".join([" " + " ".join(titles)] + rows) + "\n")
+    time, found = read_read_wordlines(path)
+    np.testing.assert_allclose(time, waveform[0], rtol=1e-6)
+    np.testing.assert_allclose(found, lines, atol=1e-6)
+    path.write_text("\n".join([" " + " ".join(reversed(titles))] + rows) + "\n")
+    with pytest.raises(WaveformError):
+        read_read_wordlines(path)

@@ -172,33 +172,43 @@ the design notes.
 Every access reads or writes one whole row, so the array has no column multiplexer and no
 half-selected cell. The leaf cells are xschem schematics in `cells/`, with the reason for each size
 written beside the device. The levels above them are SPICE in `spice/`. The control is built from
-the kit's standard cells and is simulated at transistor level.
+the kit's standard cells and three leaf cells of its own, and is simulated at transistor level.
 
 | Block | Source | Content |
 |---|---|---|
 | queltra_bitcell | cells/ | 7T cell: P1/N1 with N1 on N5 (gate FB), P2/N2, N3 from BLB on WL, N4 from BL on RWL |
 | queltra_rowdrv | cells/ | Static NAND4 row select, WL and RWL drivers, NAND2 FB driver |
 | queltra_precharge | cells/ | Precharge and equaliser on PREB, single-ended write driver on BLB |
-| queltra_sense | cells/ | Pass gates onto a cross-coupled latch that decides on SAE, output latch on LATCH, output buffer |
-| queltra_repcell | cells/ | Bitcell devices with Q and FB tied high, always reading '1' through N3, N1 and N5 |
-| queltra_timer | cells/ | Replica detector, seven 24 fF steps switched onto its output by the decoded TRIM code, two-stage SAE driver |
+| queltra_sense | cells/ | PMOS pass gates on SAE, in series with PMOS gates on WREN, onto a cross-coupled latch that decides on SAE; output latch on LATCH, output buffer |
+| queltra_repcell | cells/ | Bitcell devices with Q and FB tied high, always reading '1' through N3, N1 and N5, with a PMOS clamp holding RBLB at VDD until the replica wordline is up |
+| queltra_timer | cells/ | Fast replica detector that drives the SAE driver alone at code 0; slow detector with seven thermometer-coded MIM steps for codes 1 to 7 |
+| queltra_addrlatch, queltra_datalatch | cells/ | Latch rows for A0 to A3 with WEN, and for D0 to D15, each on one clock pair |
+| queltra_writetimer | cells/ | Write pulse timed by a long NMOS discharging a small capacitor, held by a keeper until precharge |
 | queltra_array | netlist/, layout/ | 256 cells in a ring of 68 dummy sites without transistors; netlist typed out by `scripts/array.py`, layout drawn by `layout/queltra_array.tcl` |
-| queltra_ctrl | spice/ | Enable latch and gated clock, input latches, run state and self-timed read and write sequences |
+| queltra_ctrl | spice/ | Enable latch and gated clock, the latch rows, a static run state and the self-timed read and write sequences |
 | queltra_decoder | spice/ | Four groups of four row drivers, each group's enables gated by A3 and A2 |
 | queltra_trim | rtl/ | Trim-search engine in synthesisable SystemVerilog, described in `doc/trim_engine.rst` |
-| queltra_column, queltra_replica, queltra_core, queltra | spice/ | Column periphery, replica column of 16 firing cells with its own group gate, row driver and precharge, macro with a supply port for each block, and the macro top |
+| queltra_column, queltra_replica, queltra_core, queltra | spice/ | Column periphery, replica column of 16 firing cells with its own wordline driver and precharge, macro with a supply port for each block, and the macro top |
 
-A read raises WL and RWL of the addressed row together with the replica wordline. All 16 replica
-cells discharge the replica bitline, the detector fires, and SAE follows after the load that TRIM
-switches onto the detector's output (20 to 37 ps a code). The sense amplifier's pass gates close
-as SAE rises, so its latch decides on the split alone. LATCH then captures the decision, the
-wordlines fall and precharge returns.
+A read raises WL and RWL of the addressed row, and the replica wordline 60 to 100 ps ahead of them,
+because the replica's driver takes RDEN through two stages where a data row takes four. All 16
+replica cells discharge the replica bitline. At code 0 the fast detector drives the SAE driver
+alone. Codes 1 to 7 pass through the slow detector, whose node carries the steps that TRIM
+switches in (about 54 to 99 ps and 52 to 85 mV of split a code, column bench). The output latch is
+transparent from RDEN, so Q follows the sense amplifier as soon as it resolves. The amplifier's
+pass gates close as SAE rises, so its latch decides on the split at its inputs alone, and the read
+wordlines fall one delay cell and three gates after SAE. LATCH falls as precharge returns, and
+precharge restores the replica bitline, which takes SAE down.
+
+The trim sets SAE where the split is just enough on each part. Code 0 gives less split at the sense
+latch's inputs than the search needs at every corner (10.9 to 28.7 mV, column bench), and the
+search keeps the first clean code plus one guard step.
 
 A write first drives FB of the addressed row low, which cuts the feedback of its cells, and drives
 every BLB from its write driver (high for a '0', low for a '1'). The wordline rises at least 0.2 ns
-later and stays up for a pulse timed by five kit delay cells, run once rising and once falling.
-The write ends with the wordline's far end below N3's threshold before FB rises and before the
-write driver lets go, in either order, and precharge returns last.
+later and stays up for a pulse timed by the write timer. The sense amplifiers are cut from their
+bitlines while WREN is high. The write ends with the wordline's far end below N3's threshold
+before FB rises and before the write driver lets go, in either order, and precharge returns last.
 
 In an idle cycle (CEN high) only the enable latch is clocked. The address and WEN latches open only
 ahead of an enabled edge, and the data latches only ahead of a write.
