@@ -12,7 +12,7 @@ energy: whole macro at tt, 16 accesses of random data, half writes and half read
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save i(vcontrol) i(vdecoder) i(varray) i(vcolumns) i(vreplica) i(vtimer)
 
-.option acct
+.option acct xmu=0.4
 .control
 set wr_singlescale
 set wr_vecnames

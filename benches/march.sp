@@ -10,7 +10,7 @@ march: whole macro at code 7, checkerboard, its inverse and the march order at 1
 
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-.option acct
+.option acct xmu=0.4
 .control
 tran 0.1n $&stop
 rusage all

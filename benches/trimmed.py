@@ -60,7 +60,7 @@ def deck(header, netlist, stimulus, kit, sequence, code):
 
 .param {bits}
 .csparam stop={{stop_ns*1e-9}}
-.option acct
+.option acct xmu=0.4
 
 .save {clock_and_q}
 .save {probes}

@@ -788,3 +788,62 @@ first access's inputs change, and the access window started at that edge, so it 
 16 accesses. Each access's window now starts where its inputs change, half a period before its
 edge, and the idle figure comes from the period before that, when nothing moves. The energy bench
 at tt gives 0.019 pJ for the idle cycle.
+
+Model line through the whole window of the codes
+------------------------------------------------
+With the new read path the model took its split from one straight line through the latch split
+between the SAE times of codes 0 and 7. The model bench at tt then gave 84 mV at the latch at code
+0, where the column bench measures 28.7 mV, so the search passed code 0 and kept code 1. The latch
+split bends upward over its first tens of ps, because the pass gates lag the bitlines, and a '0'
+flattens near 500 mV once its PMOS pass gate stops passing the bitline's fall. The next cut fitted
+a line around each code's SAE and failed on a falling split at code 7: the window ran past SAE,
+where the pass gates close and the latch regenerates.
+
+Fix: each code takes its own line through the points within a quarter of a step of its time, and
+the latch's points end at the last code's SAE 10 % point, less 40 ps for the spread of the mismatch
+samples' SAE. A time past the end of the points takes the line through the five nearest points.
+
+Latch split judged at SAE's half swing
+--------------------------------------
+The model first took the latch split at SAE's half swing, while the column bench and the latch
+itself see it at SAE's 10 % point, where the pass gates start to close. SAE rises from 10 % to half
+swing in 28 ps at code 0 and 45 ps at code 7 at tt, so the model overstated the latch split at code
+0 by about half. The model now takes the latch split at the 10 % point, with the rise time of the
+nominal runs at codes 0 and 7 and the line between them for the other codes, and gives 29.9 mV at
+code 0 against the column bench's 28.7 mV (model bench at tt).
+
+Replica and timer spread taken at code 7
+----------------------------------------
+The mismatch samples ran at code 7 only, so the spread of SAE that the model added to every code
+was that of the slow detector loaded with seven steps: 14.6 ps over 30 samples, 18.7 ps at its
+upper bound, which alone made 20 mV of the 24 mV sigma at code 2 and left z at 7.24 there. Each
+sample now also runs at code 1 until SAE. The spread is 8.6 ps at code 1 and 18.7 ps at code 7 at
+their upper bounds, the model takes the line between them, and z at code 2 is 10.25 (model bench at
+tt).
+
+Timestep too small in the clock buffer at sf_cold
+--------------------------------------------------
+trimmed at sf_cold on the integrated macro stopped with "Timestep too small" at 366.15 ns, 1.15 ns
+after a rising clock edge in the middle of a read, with the trouble at the internal node of the
+bench's sg13g2_buf_4 on CLK. For 0.8 ns before the stop the clock at the macro's pin moved by
+about 10 mV either way at each 60 to 90 ps step, which is the ringing of the trapezoidal method
+on a stiff node. The same deck was run again with the trapezoidal method damped (``xmu=0.4``) and
+with gear.
+
+The damped run read all 32 words at sf_cold (read access 1.197 ns, 43,187 Newton iterations) and
+so did gear, with 56,129 iterations. To see what the damping does to a figure, the short bench at
+tt ran with both methods at the benches' 0.1 ns step and at a 20 ps step:
+
+====================  ===========  =====================  ==========
+Method                Step limit   Read access, code 7     Iterations
+====================  ===========  =====================  ==========
+trapezoidal           0.1 ns       1.3961 ns               3,738
+trapezoidal           20 ps        1.3585 ns
+damped, xmu 0.4       0.1 ns       1.3379 ns               3,521
+damped, xmu 0.4       20 ps        1.3489 ns
+====================  ===========  =====================  ==========
+
+Fix: the macro decks (trimmed, short, energy, march) damp the trapezoidal method with
+``xmu=0.4``. At the 0.1 ns step it lands 21 ps from the fine trapezoidal run, where the undamped
+method lands 38 ps from it, and it takes 6 % fewer iterations. The other benches keep the
+undamped method.

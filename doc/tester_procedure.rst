@@ -58,10 +58,13 @@ Production trim
 #. Power the part at 1.2 V and 25 C and run the 10 ns clock. Hold rst_n low for at least one
    clock cycle, then release it. The engine then holds CEN and WEN high and TRIM at 7.
 #. Pulse start high for one rising edge of clk.
-#. The engine sets TRIM to 0 and runs the test sequence. If a read was wrong and the code is below
-   7, it raises the code by one and runs the sequence again.
-#. Wait for done, at most 530 clock cycles (5.3 us) after the edge that sampled start. A code takes
-   66 cycles, the 64 accesses and two in which the reads are judged.
+#. The engine sets TRIM to 0 and holds CEN high for one more clock cycle, then runs the test
+   sequence. If a read was wrong and the code is below 7, it raises the code by one, holds CEN high
+   for one cycle, and runs the sequence again. TRIM therefore changes only between two rising edges
+   that both see CEN high, as the conditions above ask, and trim_rtl fails any search that breaks
+   this.
+#. Wait for done, at most 540 clock cycles (5.4 us) after the edge that sampled start. A code takes
+   67 cycles: the settling cycle, the 64 accesses and two in which the reads are judged.
 #. Read outcome[1:0] and code[2:0], and act on the table below. The engine keeps driving the kept
    code on TRIM. Log the kept code and the outcome.
 
@@ -93,11 +96,13 @@ code-7 flag, so that a part that cannot be read is never taken for a slow one (D
 finding S3).
 
 The kept code is not run again. The sense-enable delay rises with every code (the project's
-trim_step row asks for at least 10 ps a step), so the split at the kept code is at least that of
-the first passing code plus one step. In the column bench of the whole run on commit 0adca9e one
-step added 18.4 to 36.8 ps of delay and 20 to 28 mV of split without mismatch over the five
-corners. The search can keep no code below 1, and code 1 must give at least 100 mV of split at
-mean - 3 sigma at every corner (project row split_code1).
+trim_step and trim_step_split rows ask for at least 45 ps and 45 mV of split a step), so the split
+at the kept code is at least that of the first passing code plus one step. In the column bench at
+the five corners one step adds 53 to 99 ps of delay and 52 to 85 mV of bitline split without
+mismatch. Code 0 gives less split at the sense latch's inputs than the search needs at every corner
+(project row latch_code0, at most 37 mV), so a typical part steps up at least once, and code 7 gives
+at least 100 mV on the bitlines at mean - 3 sigma with the replica and timer mismatched (project
+row split_code7), so a part that first passes at code 7 still reads with margin.
 
 What has been run
 -----------------
@@ -109,4 +114,4 @@ bits fail with the model's probability at that corner, and then reads the transi
 its extracted array, at the code found. The replay bench keeps the code that the engine finds
 against the model at 1.2 V and 25 C and reads the column, timer and sense amplifiers of each
 process with it at 1.08 and 1.32 V, -40 and 125 C. The engine has not driven the transistor macro itself, because a
-macro run of a whole search (up to 530 cycles) would cost about eight times a trimmed run.
+macro run of a whole search (up to 540 cycles) would cost about eight times a trimmed run.

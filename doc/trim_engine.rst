@@ -85,9 +85,11 @@ edge that starts the access, as in the macro benches. D carries the expected wor
 and the macro ignores it there. The macro's Q of a read is sampled at the next rising edge, which
 leaves the specification's 5 ns read access within the period, and Q holds until the next read.
 
-A code takes 66 cycles: the 64 accesses, one cycle in which the last read is compared, and one in
-which the code is judged. A whole search takes at most 530 cycles (5.3 us at 10 ns) from the edge
-that samples start to done.
+A code takes 67 cycles: one with CEN high in which TRIM settles, the 64 accesses, one cycle in
+which the last read is compared, and one in which the code is judged. TRIM takes a new code at the
+falling edge after the code is chosen, while CEN is high, and the next rising edge still sees CEN
+high, so the timer has a whole cycle to settle before the first access at that code. A whole
+search takes at most 540 cycles (5.4 us at 10 ns) from the edge that samples start to done.
 
 Python call
 -----------
@@ -113,7 +115,7 @@ Verification
 The bench ``trim_rtl`` (``benches/trim_rtl.sv``, run by ``benches/trim_rtl.py``) runs 75 searches
 against the behavioural macro. At every access it checks the operation, address, write data and
 TRIM against the sequence above, and that a new code starts only after the last one read back with
-errors. At the end of each search it derives the expected code and outcome from the errors that the
+errors. It fails any change of TRIM that is not between two rising edges that both see CEN high. At the end of each search it derives the expected code and outcome from the errors that the
 macro made, compares the engine's result and TRIM with them, and checks that 32 reads were made at
 every code tried. It prints ``failures`` (checks that failed) and ``unknown_outputs`` (samples
 taken 1 ns after every clock edge, from the first reset on, in which an output of the engine was X
@@ -186,9 +188,14 @@ a failed step or a figure that cannot be read ends the bench with an error.
    * - Fill
      - sg13g2_fill_1 and sg13g2_fill_2 only, without decap cells
 
-The macro has no Liberty view, so the Q and macro-input delays are the project's own budget. The
-0.5 ns hold on Q lies below the macro's fastest read access, 0.97 ns at ff_hot and code 1 (trimmed
-bench, whole run on commit 0adca9e), which code 0 shortens by one trim step, 18 ps at ff_hot.
+The macro has no Liberty view, so the Q and macro-input delays are the project's own budget, and
+two of them are assumed rather than measured. The 0.5 ns hold on Q is assumed. The earliest change
+of Q that the read-back measured is 0.751 ns after the edge, at ff_hot and the kept code 2
+(``signoff sim signoff/queltra.toml trimmed --corner ff_hot``), and the search also runs codes 0 and
+1, whose sense enable comes one and two steps earlier (53 ps a step at ff_hot, column bench), so Q
+may change from about 0.64 ns there. No bench runs the macro at code 0 at ff_hot. The 2 ns setup
+and 1 ns hold at the macro's inputs are assumed as well; the macro's own setup and hold times are
+not measured yet (later work, a timing bench and a Liberty view).
 
 One run of ``signoff sim signoff/queltra.toml trim_flow --corner tt`` placed 217 cells besides fill and gave a
 setup slack of 1.79 ns (slow corner, the path from a falling-edge D register to its port), a hold

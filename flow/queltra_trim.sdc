@@ -17,8 +17,9 @@ set_load 0.01 [all_outputs]
 set_input_delay 2.0 -clock clk [get_ports {rst_n start}]
 set_output_delay 2.0 -clock clk [get_ports {busy done code* outcome*}]
 
-# Q is valid within the specification's read access of 5 ns and holds for at least 0.5 ns after the
-# edge, below the fastest access that the trimmed bench measured (1.05 ns at ff_hot, code 7)
+# Q is valid within the specification's read access of 5 ns. The 0.5 ns hold is assumed: the
+# earliest change of Q measured is 0.751 ns at ff_hot and code 2 (trimmed), and codes 0 and 1 come
+# one and two trim steps earlier, about 0.64 ns.
 set_input_delay -max 5.0 -clock clk [get_ports Q*]
 set_input_delay -min 0.5 -clock clk [get_ports Q*]
 
