@@ -6,6 +6,9 @@ ctrl: the control with its decoder and precharge cells, each block on its own su
 .include ../build/netlist/queltra_datalatch.spice
 .include ../build/netlist/queltra_writetimer.spice
 .include ../build/netlist/queltra_precharge.spice
+.include ../build/netlist/queltra_repcell.spice
+.include ../build/netlist/queltra_timer.spice
+.include ../spice/queltra_replica.spice
 .include sg13g2_stdcell.spice
 
 .param period=10n
@@ -207,34 +210,21 @@ xcblb13 blb13 0 cparasitic C=20f
 xcblb14 blb14 0 cparasitic C=20f
 xcblb15 blb15 0 cparasitic C=20f
 
-* replica row driver behind a copy of the decoder's group gate, and the replica precharge, on the
-* bench supply
-xrepgateb repgateb rden vdd vdd 0 sg13g2_nand2_1
-xrepgate repgate repgateb vdd 0 sg13g2_inv_2
-xcrepgate repgate 0 cparasitic C=6.4f
-xreprow vdd vdd vdd vdd repgate repgate 0 rwlrep rrwl rfb vdd 0 queltra_rowdrv
-xcrwlrep rwlrep 0 cparasitic C=118f
-xcrrwl rrwl 0 cparasitic C=16f
-xcrfb rfb 0 cparasitic C=16f
-xprerep rbl rblb preb 0 0 vdd 0 queltra_precharge
-xcrbl rbl 0 cparasitic C=20f
-xcrblb rblb 0 cparasitic C=20f
+* the replica column and its timer at code 2, the code that the search keeps at tt, on the bench
+* supply
+xreplica preb wlen rden rblb vdd 0 queltra_replica
+xtimer rblb 0 vdd 0 sae vdd 0 queltra_timer
 
 * column-wide wires, and 16 sense amplifiers' latch enables
 xcpreb preb 0 cparasitic C=16f
 xcwren wren 0 cparasitic C=16f
 xclatch latch 0 cparasitic C=51f
 
-* sense enable stand-in for the replica timer: SAE follows the replica wordline by about 1.2 ns
-xsae0 sae0 rwlrep vdd 0 sg13g2_buf_1
-xsae1 sae1 sae0 vdd 0 sg13g2_dlygate4sd3_1
-xsae2 sae2 sae1 vdd 0 sg13g2_dlygate4sd3_1
-xsae3 sae3 sae2 vdd 0 sg13g2_dlygate4sd3_1
-xsae sae sae3 vdd 0 sg13g2_buf_2
-xcsae sae 0 cparasitic C=16f
+* 16 sense amplifiers (5.2 fF each at tt) and the wire on SAE
+xcsae sae 0 cparasitic C=100f
 
 .tran 20p {9*period}
-.save v(clk) v(cen) v(preb) v(wlen) v(rden) v(wren) v(latch) v(sae) v(rwlrep) v(blb6)
+.save v(clk) v(cen) v(preb) v(wlen) v(rden) v(wren) v(latch) v(sae) v(xreplica.rwlrep) v(blb6)
 + v(wl6) v(wl10) v(wl3) v(wl12) v(fb10) v(fb12) v(xpre6.en)
 + v(ar0) v(ar1) v(ar2) v(ar3) v(arb0) v(arb1) v(arb2) v(arb3)
 + v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dr7) v(dr8) v(dr9) v(dr10) v(dr11)
@@ -250,8 +240,8 @@ xcsae sae 0 cparasitic C=16f
 .meas tran clk_wl_r1 trig v(clk) val='vdd/2' rise=1 td={3.1*period} targ v(wl6) val='vdd/2' rise=1 td={3.1*period}
 .meas tran clk_wl_r2 trig v(clk) val='vdd/2' rise=1 td={4.1*period} targ v(wl3) val='vdd/2' rise=1 td={4.1*period}
 .meas tran clk_to_wordline_ns param='max(clk_wl_r1, clk_wl_r2)*1e9'
-.meas tran rep_wl_r1 trig v(rwlrep) val='vdd/2' rise=1 td={3.1*period} targ v(wl6) val='vdd/2' rise=1 td={3.1*period}
-.meas tran rep_wl_r2 trig v(rwlrep) val='vdd/2' rise=1 td={4.1*period} targ v(wl3) val='vdd/2' rise=1 td={4.1*period}
+.meas tran rep_wl_r1 trig v(xreplica.rwlrep) val='vdd/2' rise=1 td={3.1*period} targ v(wl6) val='vdd/2' rise=1 td={3.1*period}
+.meas tran rep_wl_r2 trig v(xreplica.rwlrep) val='vdd/2' rise=1 td={4.1*period} targ v(wl3) val='vdd/2' rise=1 td={4.1*period}
 .meas tran wordline_after_replica_ns param='max(rep_wl_r1, rep_wl_r2)*1e9'
 .meas tran rden_latch_r1 trig v(rden) val='vdd/2' rise=1 td={3.1*period} targ v(latch) val='vdd/2' rise=1 td={3.1*period}
 .meas tran rden_latch_r2 trig v(rden) val='vdd/2' rise=1 td={4.1*period} targ v(latch) val='vdd/2' rise=1 td={4.1*period}

@@ -36,10 +36,8 @@ ss_hot_low,ff_hot_low,ss_passives_bcs,ff_passives_wcs --samples 0``), which is n
      - 125 C
      - wcs
 
-Every block worked at every crossing, and every project row without mismatch was met there. The
-rows with mismatch were not run at the crossings. The column figures come from a second run of the
-column bench alone (``signoff sim benches/crossings.toml column``), after its window was lengthened
-to see SAE return at the slow crossings.
+Every block worked at every crossing, and every project row without mismatch was met there
+(``make crossings`` on commit 1246dd9). The rows with mismatch were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -74,63 +72,89 @@ to see SAE return at the slow crossings.
      - 123.7
      - 247.3
      - 121.6
-   * - Split at SAE, code 0 / 1 (mV, column)
-     - 254 / 280
-     - 223 / 245
-     - 375 / 408
-     - 242 / 269
-   * - Wordline to SAE, code 1 / 7 (ns, column)
-     - 0.54 / 0.76
-     - 0.36 / 0.49
-     - 0.41 / 0.57
-     - 0.28 / 0.41
+   * - Latch split at SAE, code 0 (mV, column)
+     - 29.2
+     - 16.6
+     - 23.3
+     - 10.2
+   * - Bitline split at SAE, code 0 / 2 / 7 (mV, column)
+     - 102 / 240 / 592
+     - 83 / 205 / 474
+     - 127 / 341 / 808
+     - 86 / 227 / 576
+   * - Wordline to SAE, code 1 / 2 / 7 (ns, column)
+     - 0.42 / 0.53 / 1.13
+     - 0.27 / 0.34 / 0.68
+     - 0.32 / 0.40 / 0.81
+     - 0.21 / 0.27 / 0.59
+   * - Smallest trim step (ps and mV of bitline split, column)
+     - 113 / 68
+     - 67 / 51
+     - 76 / 81
+     - 59 / 64
    * - SAE to Q, code 1 (ns, column)
-     - 0.60
-     - 0.37
-     - 0.59
-     - 0.27
+     - 0.53
+     - 0.32
+     - 0.51
+     - 0.23
    * - SAE back low after PREB (ns, column)
-     - 1.59
-     - 0.99
-     - 1.49
-     - 0.79
-   * - Smallest trim step (ps, column)
-     - 37.3
-     - 22.2
-     - 25.2
-     - 20.2
+     - 1.48
+     - 0.95
+     - 1.43
+     - 0.81
+   * - RBLB peak / dip (V, column)
+     - 1.334 / -0.247
+     - 1.308 / -0.216
+     - 1.348 / -0.257
+     - 1.562 / -0.237
+   * - Data bitline peak / dip (V, column)
+     - 1.114 / -0.029
+     - 1.128 / -0.027
+     - 1.117 / -0.129
+     - 1.379 / -0.005
    * - CLK to wordline (ns, ctrl)
-     - 0.70
-     - 0.43
-     - 0.67
-     - 0.33
-   * - Write pulse (ns, ctrl)
-     - 5.09
-     - 3.73
-     - 4.21
-     - 2.90
-   * - Write end after its clock edge (ns, ctrl)
-     - 8.26
-     - 5.87
-     - 7.14
-     - 4.55
-   * - Write-1 and write-0 pulse margin (ns, write1)
-     - 2.78 / 4.39
-     - 1.68 / 3.34
-     - 2.91 / 3.46
-     - 1.23 / 2.69
-   * - Wordline below N3's threshold to driver release (ns, write1)
+     - 0.72
+     - 0.45
+     - 0.69
+     - 0.34
+   * - SAE to wordline falling (ns, ctrl)
+     - 1.29
+     - 0.81
+     - 1.25
      - 0.61
-     - 0.40
-     - 0.59
-     - 0.33
+   * - Write pulse (ns, ctrl)
+     - 5.17
+     - 3.77
+     - 3.49
+     - 3.15
+   * - Write end after its clock edge (ns, ctrl)
+     - 8.58
+     - 6.08
+     - 6.68
+     - 4.90
+   * - Write-1 and write-0 pulse margin (ns, write1)
+     - 2.69 / 4.29
+     - 1.54 / 3.21
+     - 1.95 / 2.47
+     - 1.28 / 2.75
+   * - Wordline below N3's threshold to driver release (ns, write1)
+     - 0.71
+     - 0.50
+     - 0.73
+     - 0.35
    * - FB to precharge (ns, write1)
-     - 0.42
+     - 0.41
      - 0.26
      - 0.41
-     - 0.20
+     - 0.22
 
-The offset bench was run without mismatch and gave under 0.2 mV at every crossing, which shows
-only that the amplifier resolves both ends of its bisection there. The write at ss_hot_low ends
-8.26 ns after its edge, which leaves 1.7 ns of a 10 ns clock and is the tightest sequence met in
-any run.
+The offset bench was run without mismatch and gave under 0.3 mV at every crossing, which shows
+only that the amplifier resolves both ends of its bisection there. Code 0 stays below the 37 mV
+that the search needs at the latch at every crossing, and every step adds at least 45 ps and 45 mV.
+The write at ss_hot_low ends 8.58 ns after its edge, which leaves 1.4 ns of a 10 ns clock, and the
+bitlines there are restored 0.79 ns before the next edge. These are the tightest sequences met in
+any run. At the crossings the ctrl bench still drove SAE from a stand-in for the replica (the
+former replica row driver and a chain of delay cells), so its delays from SAE hold, but it gave no
+figure for the replica's own wordline. It now carries the replica column and the timer at code 2,
+and at tt the data wordline rises 0.113 ns after the replica's (``signoff sim signoff/queltra.toml
+ctrl --corner tt``); it was not run at the crossings again.

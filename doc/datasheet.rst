@@ -52,17 +52,25 @@ Ports
 Operation
 ---------
 
-A read raises the addressed row's wordline (WL) and read wordline (RWL) together with the replica
-wordline. The 16 replica cells discharge the replica bitline, the timer's detector fires, and the
-sense enable (SAE) rises after the delay that TRIM[2:0] adds. The sense amplifier's pass gates close
-as SAE rises, so its latch decides on the bitline split alone. The output latch then captures the
-decision, the wordlines fall and precharge returns before the next edge. Q keeps the last word read
-through writes and idle cycles.
+A read raises the addressed row's wordline (WL) and read wordline (RWL), and the replica wordline
+60 to 100 ps ahead of them. The 16 replica cells discharge the replica bitline, the timer's
+detector fires, and the sense enable (SAE) rises after the delay that TRIM[2:0] adds. The sense
+amplifier's pass gates close as SAE rises, so its latch decides on the split at its inputs alone,
+and the wordlines fall one delay cell and three gates after SAE, so the discharging bitline stops
+part way down. Precharge then returns, restores the replica bitline and takes SAE down.
+
+The output latch is transparent from the start of a read until precharge returns, so Q follows the
+sense amplifier as soon as it resolves. Before the amplifier resolves, Q keeps the last word read.
+Each Q bit then changes once, from the last word to the new one, and holds through later writes and
+idle cycles until the next read. The read-back of every macro run counts any further crossing of a
+Q bit inside a read (q_glitches) and any change of Q outside a read (q_stray_changes), and both are
+project rows held at 0 at every corner.
 
 A write first drives FB of the addressed row low, which cuts the feedback of its cells, and drives
-every BLB from its write driver (high for a '0', low for a '1'). The wordline rises after FB has
-fallen and stays up for a pulse timed by the control's own kit delay cells. It falls below N3's
-threshold before FB rises and before the write driver lets go, and precharge returns last.
+every BLB from its write driver (high for a '0', low for a '1'). The sense amplifiers are cut from
+their bitlines while the write runs. The wordline rises after FB has fallen and stays up for a pulse
+timed by the control's write timer. It falls below N3's threshold before FB rises and before the
+write driver lets go, and precharge returns last.
 
 In an idle cycle (CEN high) only the enable latch is clocked. The address and WEN latches open only
 ahead of an enabled edge, and the data latches only ahead of a write.
@@ -561,10 +569,10 @@ outside the 15 % that the row allows at tt, while its '1' split is 8.5 % below.
 Trim code
 ---------
 
-TRIM[2:0] is a binary code. The timer decodes it into a thermometer code that switches one 24 fF
-MIM step onto the detector's node for each count, so code 7 switches all seven steps and the delay
-rises with every code. In the run on commit 0adca9e the smallest step was 18.4 ps (ff_hot), against
-the project's trim_step row of at least 10 ps, and the largest 36.8 ps (fs_hot).
+TRIM[2:0] is a binary code. At code 0 a fast detector on the replica bitline drives the SAE driver
+alone. Codes 1 to 7 pass through a slower detector, and the timer decodes the code into a
+thermometer code that switches one MIM step onto that detector's node for each count above the
+first, so code 7 switches all of them and the delay rises with every code.
 
 The code of each part is chosen on the tester by the production trim (Queltra tester procedure).
 It steps the code up from 0 at 1.2 V and 25 C, writes and reads back the checkerboard and its
@@ -706,7 +714,7 @@ check with it.
      - ``tests/faults/n5_gate_vdd.patch``
      - write0_nominal, one run at tt
      - caught, write0 gave no write0_ns
-   * - The top row of substrate ties is dropped from the layout script.
+   * - The p+ strip of the second row of substrate ties is dropped from the layout script.
      - ``tests/faults/missing_tie_row.patch``
      - drc of the array configuration
      - caught, 18 LU.b violations
@@ -717,5 +725,6 @@ check with it.
    * - One NMOS of the sense amplifier's latch pair (MXNL) is drawn at half width, which offsets
        the amplifier.
      - ``tests/faults/sense_half_latch_device.patch``
-     - predicted_read_failure (model)
-     - caught, 8.9e-11 a read against 1e-12
+     - predicted_read_z (model)
+     - caught, z 3.93 at the kept code against 7.41 (``signoff sim`` of the model bench at tt on a
+       patched copy)

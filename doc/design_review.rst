@@ -292,7 +292,7 @@ are in the README.
        ground on every read.
      - costs energy and cycle time
      - The amplifier's pass gates isolate its latch at SAE, and the read wordlines fall one delay
-       cell after SAE.
+       cell and three gates after SAE.
      - column_split prints the split the latch keeps at every corner; energy bench.
    * - G4
      - RBLB peaks at 1.765 V and dips to -0.482 V at ff_hot, over the 1.65 V that the kit's
@@ -318,7 +318,8 @@ are in the README.
      - The sense amplifiers draw 21 to 30 uA through every write, because their pass gates stay
        open while BLB is driven low.
      - costs energy
-     - The pass gates close while WREN is high and reopen with precharge.
+     - A PMOS on WREN in series with each pass gate cuts the amplifier from its bitlines while WREN
+       is high, and precharge restores its inputs once WREN falls.
      - energy bench per block.
    * - G8
      - The Metal2 shields at minimum spacing make half of each bitline's load.
@@ -329,7 +330,8 @@ are in the README.
    * - G9
      - The control's 21 kit latches are 378 of its 672 devices and its largest energy cost.
      - costs energy and run time
-     - Latch rows as leaf cells with one clock pair each.
+     - Latch rows as leaf cells with one clock pair each, a static run state and a write timer in
+       place of five delay cells (424 control devices, from 672).
      - energy bench per block.
    * - G10
      - The model's 2e-134 at code 1 came from 8 cell and 6 offset samples, with no bound on their

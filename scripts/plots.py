@@ -306,29 +306,34 @@ def split_by_code(folder, corners, rows, figure):
         if found:
             values = figures(found[0] / "run.log")
             codes = [code for code in range(8)
-                     if f"sae_code{code}_ns" in values and f"split_code{code}_mv" in values]
+                     if all(f"{name}_code{code}_{unit}" in values
+                            for name, unit in (("sae", "ns"), ("split", "mv"), ("latch", "mv")))]
             if codes:
                 curves[corner] = ([values[f"sae_code{code}_ns"] for code in codes],
-                                  [values[f"split_code{code}_mv"] for code in codes], codes)
+                                  [values[f"split_code{code}_mv"] for code in codes],
+                                  [values[f"latch_code{code}_mv"] for code in codes], codes)
     if not curves:
-        raise PlotError("no column run printed sae_codeN_ns and split_codeN_mv")
+        raise PlotError("no column run printed sae_codeN_ns, split_codeN_mv and latch_codeN_mv")
 
     limit = rows["bitline_split"]["min"]
     delays = sum((curve[0] for curve in curves.values()), [])
     splits = sum((curve[1] for curve in curves.values()), [])
     axes = Axes(figure, (80, 40, figure.width - 30, figure.height - 70), (0, max(delays) * 1.15),
                 (0, upper(splits, limit)), "Split at SAE against wordline to SAE, codes 0 to 7",
-                "Wordline to SAE (ns)", "Split at SAE (mV)")
+                "Wordline to SAE (ns)", "Split at SAE (mV), bitlines solid, latch inputs dashed")
     axes.limit(limit, f"at least {limit:g} mV after trim")
     axes.legend([(corner, colour(corners, corner)) for corner in curves])
     lines = []
-    for corner, (delay, split, codes) in curves.items():
+    for corner, (delay, split, latch, codes) in curves.items():
         rgb = colour(corners, corner)
         axes.line(delay, split, rgb)
         axes.points(delay, split, rgb)
+        axes.line(delay, latch, rgb, dashed=True)
+        axes.points(delay, latch, rgb)
         steps = np.diff(delay) * 1e3
-        lines.append(f"{corner}: code {codes[0]} {split[0]:.0f} mV at {delay[0]:.3f} ns, code {codes[-1]} "
-                     f"{split[-1]:.0f} mV at {delay[-1]:.3f} ns, steps {steps.min():.1f} to {steps.max():.1f} ps")
+        lines.append(f"{corner}: code {codes[0]} {split[0]:.0f} mV ({latch[0]:.0f} mV at the latch) at {delay[0]:.3f} ns, "
+                     f"code {codes[-1]} {split[-1]:.0f} mV at {delay[-1]:.3f} ns, steps {steps.min():.1f} to "
+                     f"{steps.max():.1f} ps")
     return lines
 
 

@@ -292,12 +292,12 @@ write0 and leakage decks is tested against stand-in cells with a known answer
 
 | Bench | Form | Holds | Prints |
 |---|---|---|---|
-| march | deck and read-back | macro at code 7, tt, 64 accesses | errors, reads_measured, read_access_ns |
-| trimmed | command | the model's block runs, the engine in Icarus against the model, then the macro at the code found, the same 64 accesses, every corner | p_bit at each code, trim_code, errors, reads_measured, read_access_ns, split_mv, model_split_error_pct, write_pulse_ns |
-| energy | deck and post | macro, 16 accesses of random data, half writes, every read checked | energy_pj, each block's share, energy_idle_pj |
+| march | deck and read-back | macro at code 7, tt, 64 accesses (`make typical`, not in CI) | errors, reads_measured, read_access_ns, Q's earliest change, glitches and stray changes, Newton iterations |
+| trimmed | command | the model's block runs, the engine in Icarus against the model, then the macro at the code found, the same 64 accesses, every corner | p_bit and z at each code, trim_code, errors, reads_measured, read_access_ns, q_earliest_ns, q_glitches, q_stray_changes, split_mv, model_split_error_pct, rwl_lag_ns beside the model's, write_pulse_ns, newton_iterations |
+| energy | deck and post | macro at the code the search keeps at tt (2), 16 accesses of random data, half writes, every read checked | energy_pj from each access's first input change, each block's share, energy_idle_pj from a quiet cycle, newton_iterations |
 | cell | deck | one cell without mismatch | read currents and bumps, VM2, write-0 lift, N3's threshold, per-terminal leakage |
-| column | deck | a '1' and a '0' column with the replica, timer and a row group, codes 0 to 7 | SAE time and signed split at each code, trim_step_min_ps, SAE to Q, SAE restore |
-| column_split | deck | the same circuit, codes 0 and 1, mismatch | split_code0_mv, split_code1_mv |
+| column | deck | a '1' and a '0' column with the replica, timer and a row group, the read ended from SAE as the control ends it, codes 0 to 7 | SAE time from WL and from RWL, bitline split at SAE's half swing and latch split at its 10 % point for each value and code, the smallest step in ps and mV, peak and dip of RBLB and of the bitlines, SAE to Q, Q's disturbance before SAE, SAE restore |
+| column_split | deck | the same circuit, codes 0 and 7, mismatch on cells, replica and timer | split and latch split at code 0, split_code7_mv, latch_kept_mv (the split the latch holds once the wordlines have fallen) |
 | write0 | deck | one cell on a full bitline with its row and write drivers, WL held 20 ns, run ends once written | write0_ns |
 | write1 | deck | a write-1 and a write-0 cell with the real control, row group and write driver | pulse margins, levels held, the write's end gaps timed at N3's threshold |
 | snm | deck and post | one cell in the read condition, two transfer curves | read_snm_mv |
@@ -305,10 +305,10 @@ write0 and leakage decks is tested against stand-in cells with a known answer
 | leakage | deck | extracted array idle, checkerboard | leakage_pa |
 | array_split | deck | extracted array, rows 0 and 1 read, every bitline timed (array configuration) | split_one_ps, split_zero_ps, worst_column, reference_droop_mv |
 | ctrl | deck | control, decoder and precharge, each on its own supply (`signoff sim`, no row) | sequence gaps, energy per read, write and idle cycle |
-| short | deck and read-back | macro at code 7, two writes and two reads, ss_cold and fs_hot (row read_access_code7) | errors, reads_measured, read_access_ns |
+| short | deck and read-back | macro at code 7, two writes and two reads, ss_cold and fs_hot (row read_access_code7) | errors, reads_measured, read_access_ns, newton_iterations |
 | trim_rtl | command | trim-search engine and a behavioural macro in Icarus, 75 searches | failures, unknown_outputs |
 | trim_flow | command | trim-search engine through the stock OpenROAD flow, slow and fast, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
-| model | command | column, replica and timer at codes 0 and 7, 8 cell and 6 offset samples, the sense amplifier in .noise, 8 write-0 cells with the control | split, its spread and read failure at each code (split_code1_mv, p_read_code1, ...), offset_sigma_mv, noise_mv, write-0 margin |
+| model | command | column, replica and timer at codes 0 and 7, 30 cell, replica and timer samples, 30 offset samples, the sense amplifier in .noise, 8 write-0 cells with the control, then the engine's search against the model | bitline and latch split, sigma, z, the split that a 1e-12 read needs and the read failure (or its bound) at each code, trim_code, split_kept_mv, z_kept, offset_sigma_mv, noise_mv, write-0 margin |
 | replay | command | the model at 1.2 V and 25 C on the corner's process, then both columns read at the code found at 1.08 and 1.32 V, -40 and 125 C | replay_code, split at each end, split_mv, errors |
 
 The march writes the checkerboard ascending, then reads each word and overwrites it with its
@@ -325,7 +325,7 @@ Four faults are planted, each a patch applied to a copy, and the run above caugh
 | N5's gate tied to VDD, so a write-0 can never complete | `tests/faults/n5_gate_vdd.patch` | write0_nominal, one run at tt |
 | The p+ strip of the second substrate tie row dropped from the layout script | `tests/faults/missing_tie_row.patch` | drc of the array configuration |
 | The trim-search engine keeps the first clean code without its guard step | `tests/faults/no_guard_step.patch` | logic_bench |
-| The left NMOS of the sense amplifier's latch pair at half width, so the model's offset rises | `tests/faults/sense_half_latch_device.patch` | predicted_read_failure, one run of the model bench at tt |
+| The left NMOS of the sense amplifier's latch pair at half width, so the model's offset rises | `tests/faults/sense_half_latch_device.patch` | predicted_read_z, one run of the model bench at tt |
 
 Everything not met or not yet built is listed in `signoff/pending`, which CI prints. The design
 review's findings and the tests that cover them are in `doc/design_review.rst`, the failures met
