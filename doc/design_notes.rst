@@ -847,3 +847,29 @@ Fix: the macro decks (trimmed, short, energy, march) damp the trapezoidal method
 ``xmu=0.4``. At the 0.1 ns step it lands 21 ps from the fine trapezoidal run, where the undamped
 method lands 38 ps from it, and it takes 6 % fewer iterations. The other benches keep the
 undamped method.
+
+Model's '0' split low at every corner
+-------------------------------------
+The model reads the '0' 8 to 17.5 % below the macro while the '1' agrees within about 3 %, and the
+first drawn macro recorded 17.5 % at fs_hot. The model now times the '0' from its own read wordline
+RWL, and trimmed prints the lag of RWL behind WL in the macro beside the one in the column run that
+the model is fitted to (whole run on commit 1246dd9, held to 2 cores):
+
+==========  ===================  ==================  ======================
+Corner      RWL lag, macro (ps)  RWL lag, model (ps)  Model below macro, '0'
+==========  ===================  ==================  ======================
+tt          33.1                 59.7                 9.8 %
+ss_cold     51.5                 100.9                13.7 %
+ff_hot      19.5                 38.0                 11.1 %
+sf_cold     45.8                 71.3                 14.6 %
+fs_hot      38.1                 72.9                 16.7 %
+==========  ===================  ==================  ======================
+
+Cause: in the column run RWL comes 19 to 49 ps later behind WL than in the macro, and the '0'
+bitline falls at about 1.8 mV a ps at tt, so the model starts the '0' too late by the difference, which
+is the whole of its error. WLEN and RDEN are driven by the same kit gates in both, so the difference
+lies in what else the two enables carry (in the macro the decoder's wires and all four group gates,
+and on RDEN the replica's wordline gates). model_split is judged at tt, where it is met.
+
+Fix, not yet made: the column run's enables carry the macro's loads, checked by the RWL lag that
+trimmed prints against the column's at every corner.
