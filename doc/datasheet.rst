@@ -10,9 +10,8 @@ The sense amplifiers are enabled from a replica bitline of 16 firing cells, and 
 TRIM[2:0] adds delay to that enable in steps. The code of each part is set by a production trim,
 described in the Queltra tester procedure.
 
-The macro is not signed off. Its whole sign-off runs on commits 0adca9e and 1f8100f ended SIGNOFF
-OPEN because the energy row is missed. The leakage stretch row is also missed, and stretch rows
-gate nothing.
+The macro is signed off. Its whole sign-off run on commit 1246dd9 ended SIGNOFF PASS for the macro
+and for its drawn array. The leakage stretch row is missed, and stretch rows gate nothing.
 
 Ports
 -----
@@ -106,8 +105,10 @@ drive every input.
    * - Load on each Q
      - 10 fF and one sg13g2_inv_1 (2.9 fF in the kit's typical Liberty)
    * - Clock to Q (read access)
-     - 0.970 to 1.85 ns over the corners at the code found (code 1), and 2.03 ns at code 7
-       (ss_cold), run on commit 0adca9e (Results)
+     - 0.789 to 1.556 ns over the corners at the code found (code 2), and 2.029 ns at code 7
+       (ss_cold), run on commit 1246dd9 (Results)
+   * - Earliest change of Q after the edge of a read
+     - 0.734 ns (ff_hot) to 1.442 ns (ss_cold) at the code found, run on commit 1246dd9
 
 Read access is taken from CLK at the macro pin crossing half supply to the last crossing of a Q bit
 through half supply toward the level sampled 9 ns after the edge. The figure of a run is its
@@ -168,11 +169,11 @@ Results
 -------
 
 Every figure in this section comes from one whole sign-off run, ``.ci/run`` on a clean clone of
-commit 0adca9e, called the run on commit 0adca9e below. It ended SIGNOFF PASS for the drawn array
-and SIGNOFF OPEN for the macro. No simulation was run for this document. The figures were read from
-that run's stored outputs (``spec/table.md``, ``spec/values.csv`` and each bench's logs), and the
-plots were drawn from them by ``scripts/plots.py`` (``make plots RUN=folder``), which prints every
-figure that it draws.
+commit 1246dd9 held to 2 cores, called the run on commit 1246dd9 below. It ended SIGNOFF PASS for
+the drawn array and for the macro. No simulation was run for this document. The figures were read
+from that run's stored outputs (``spec/table.md``, ``spec/values.csv`` and each bench's logs), and
+the plots were drawn from them by ``scripts/plots.py`` (``make plots RUN=folder``), which prints
+every figure that it draws.
 
 The source of each figure is given as follows.
 
@@ -199,11 +200,11 @@ The source of each figure is given as follows.
 
 The trimmed bench first runs the model's block runs at its corner and the engine's search against a
 behavioural macro whose bits fail with the model's probability. It then simulates the macro with
-the extracted array at the code found. That code was 1 at every corner, so the macro figures after
-trim are at code 1. The march, energy and short benches hold code 7, the longest sense-enable
-delay.
+the extracted array at the code found. That code was 2 at every corner, so the macro figures after
+trim are at code 2. The energy bench holds code 2, the code kept at tt, and the short bench code
+7, the longest sense-enable delay.
 
-.. list-table:: Rows of the specification, run on commit 0adca9e
+.. list-table:: Rows of the specification, run on commit 1246dd9
    :header-rows: 1
    :widths: 18 20 20 14 16 12
 
@@ -217,38 +218,38 @@ delay.
      - 0 errors
      - 0 errors, 32 of 32 reads
      - tt
-     - extracted array (march)
-     - met at code 7
+     - extracted array (trimmed)
+     - met at code 2
    * - function_corners
      - 0 errors
      - 0 errors, 32 of 32 reads at each corner
      - every corner
      - extracted array (trimmed)
-     - met at code 1
+     - met at code 2
    * - read_access
      - at most 5 ns after trim
-     - 1.85 ns
+     - 1.556 ns
      - ss_cold
      - extracted array (trimmed)
-     - met at code 1
+     - met at code 2
    * - bitline_split
      - at least 100 mV after trim
-     - 256 mV
+     - 219.6 mV
      - ff_hot
      - extracted array (trimmed)
-     - met at code 1
+     - met at code 2
    * - energy
      - at most 3 pJ at tt
-     - 3.38 pJ
+     - 2.862 pJ
      - tt
      - extracted array (energy)
-     - missed at code 7
+     - met at code 2
    * - model_split
      - within 15 % at tt
-     - 12.9 %
+     - 9.78 %
      - tt
      - model against extracted array (trimmed)
-     - met at code 1
+     - met at code 2
    * - write0_time
      - at most 2 ns, mean + 3 sigma
      - 0.994 ns
@@ -257,14 +258,14 @@ delay.
      - met
    * - read_snm
      - at least 60 mV, mean - 3 sigma
-     - 105 mV
+     - 104.6 mV
      - ff_hot, 50 samples
      - schematic cell (snm)
      - met
    * - sa_offset
      - at most 15 mV, sigma
-     - 9.42 mV
-     - ff_hot, 30 samples
+     - 9.92 mV
+     - sf_cold, 30 samples
      - schematic (offset)
      - met
    * - logic_bench
@@ -281,7 +282,7 @@ delay.
      - met
    * - logic_setup_slack
      - at least 0 ns
-     - 1.79 ns
+     - 1.77 ns
      - slow and fast
      - routed engine (trim_flow)
      - met
@@ -299,30 +300,27 @@ delay.
      - met
    * - leakage (stretch)
      - at most 500 pA a bit at ff_hot
-     - 91,071 pA
+     - 81,749 pA
      - ff_hot
      - extracted array (leakage)
      - missed
    * - read_access_stretch
      - at most 4 ns after trim
-     - 1.85 ns
+     - 1.556 ns
      - ss_cold
      - extracted array (trimmed)
-     - met at code 1
+     - met at code 2
 
-The energy row stays missed after three recorded attempts (design notes, Energy per access,
-second and third attempts), and it was measured at code 7 only. The leakage stretch row cannot be
-met with this cell, because its long, low-threshold N2, N3 and N4 leak most (Design review,
-finding F4).
-
-The model_split figure is the larger of the model's differences from the macro's mean split over the 32
-reads, for the '1' column (12.2 %) and the '0' column (12.9 %).
+The leakage stretch row cannot be met with this cell, because its long, low-threshold N2, N3 and
+N4 leak most (Design review, finding F4). The model_split figure is the larger of the model's
+differences from the macro's mean split over the 32 reads, for the '1' column (3.1 %) and the '0'
+column (9.8 %).
 
 The project adds rows of its own to those of the specification. Those on the read path and the
 trim are listed below. The other project rows, on the read currents and bump of the cell and on the
 order of the edges in a write, were met at every corner.
 
-.. list-table:: Project rows of the read path and trim, run on commit 0adca9e
+.. list-table:: Project rows of the read path and trim, run on commit 1246dd9
    :header-rows: 1
    :widths: 24 20 16 18 22
 
@@ -331,39 +329,64 @@ order of the edges in a write, were met at every corner.
      - Result
      - Worst corner
      - Source (bench)
-   * - read_access_code7
-     - at most 5 ns
-     - 2.03 ns
-     - ss_cold (run at ss_cold and fs_hot)
-     - extracted array (short)
-   * - split_code0
-     - at least 85 mV, mean - 3 sigma
-     - 215 mV
+   * - latch_code0
+     - at most 37 mV at the latch
+     - 28.7 mV
+     - tt
+     - schematic (column)
+   * - split_code7
+     - at least 100 mV, mean - 3 sigma
+     - 514 mV
      - ff_hot, 20 samples
      - schematic (column_split)
-   * - split_code1
-     - at least 100 mV, mean - 3 sigma
-     - 236 mV
-     - ff_hot, 20 samples
+   * - latch_kept
+     - at least 850 mV, mean - 3 sigma
+     - 1,080 mV
+     - fs_hot, 20 samples
      - schematic (column_split)
    * - trim_step
-     - at least 10 ps
-     - 18.4 ps
+     - at least 45 ps
+     - 53.2 ps
      - ff_hot
      - schematic (column)
-   * - predicted_split_code1
-     - at least 100 mV
-     - 313 mV
+   * - trim_step_split
+     - at least 45 mV
+     - 59.1 mV
+     - ff_hot
+     - schematic (column)
+   * - rblb_peak and bitline_peak
+     - at most 1.65 V
+     - 1.571 and 1.386 V
+     - ff_hot
+     - schematic (column)
+   * - rblb_dip and bitline_dip
+     - at least -0.3 V
+     - -0.267 and -0.116 V
+     - tt and ss_cold
+     - schematic (column)
+   * - q_glitches and q_stray_changes
+     - 0
+     - 0 and 0
+     - every corner
+     - extracted array (trimmed)
+   * - read_access_code7
+     - at most 5 ns
+     - 2.029 ns
+     - ss_cold (run at ss_cold and fs_hot)
+     - extracted array (short)
+   * - predicted_split_kept
+     - at least 100 mV at the code kept
+     - 301.5 mV
      - tt
      - model (model)
-   * - predicted_read_failure
-     - at most 1e-12 a 16-bit read, code 1
-     - 1.95e-134
+   * - predicted_read_z
+     - at least 7.41 at the code kept
+     - 10.25
      - tt
      - model (model)
    * - replay_split
      - at least 100 mV
-     - 218 mV
+     - 191.4 mV
      - sf_cold, 1.08 V, 125 C
      - schematic (replay)
    * - replay_errors
@@ -372,9 +395,9 @@ order of the edges in a write, were met at every corner.
      - every corner
      - schematic (replay)
 
-Every row in the two tables above was met except energy and the leakage stretch row.
+Every row in the two tables above was met except the leakage stretch row.
 
-.. list-table:: Figures at each corner, run on commit 0adca9e
+.. list-table:: Figures at each corner, run on commit 1246dd9
    :header-rows: 1
    :widths: 30 22 10 10 10 10 10
 
@@ -387,88 +410,95 @@ Every row in the two tables above was met except energy and the leakage stretch 
      - fs_hot
    * - Trim code found
      - trimmed, model and RTL
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - Read access, code 1 (ns)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - Wrong bits of 512 in the search at code 0
+     - trimmed, model and RTL
+     - 8
+     - 37
+     - 104
+     - 28
+     - 8
+   * - z at code 1 and code 2
+     - trimmed, model
+     - 6.33, 10.25
+     - 4.73, 8.81
+     - 4.74, 8.25
+     - 4.33, 7.35
+     - 6.31, 10.21
+   * - Read access, code 2 (ns)
      - trimmed, extracted array
-     - 1.24
-     - 1.85
-     - 0.970
-     - 1.46
-     - 1.67
-   * - Split at SAE, code 1, smallest of all reads (mV)
+     - 1.016
+     - 1.556
+     - 0.789
+     - 1.197
+     - 1.376
+   * - Earliest change of Q after a read's edge, code 2 (ns)
      - trimmed, extracted array
-     - 348
-     - 377
-     - 256
-     - 309
-     - 284
+     - 0.938
+     - 1.442
+     - 0.734
+     - 1.107
+     - 1.277
+   * - Split at SAE, code 2, smallest of all reads (mV)
+     - trimmed, extracted array
+     - 290
+     - 319
+     - 220
+     - 255
+     - 259
    * - Model split below the macro's mean, larger of '1' and '0' (%)
      - trimmed, model
-     - 12.9
-     - 14.0
-     - 9.5
-     - 8.1
-     - 17.5
-   * - Probability that a bit fails, code 1
-     - trimmed, model
-     - 1.2e-135
-     - 1.6e-71
-     - 2.0e-158
-     - 3.6e-74
-     - 1.8e-136
+     - 9.8
+     - 13.7
+     - 11.1
+     - 14.6
+     - 16.7
    * - Read access, code 7 (ns)
-     - march at tt, short, extracted array
-     - 1.40
-     - 2.03
+     - short, extracted array
+     - not run
+     - 2.029
      - not run
      - not run
-     - 1.86
+     - 1.882
    * - Write pulse, shortest of all writes (ns)
      - trimmed, extracted array
-     - 3.44
-     - 4.37
-     - 3.06
-     - 3.74
-     - 4.52
-   * - Split at SAE, code 0, mean - 3 sigma of 20 samples (mV)
+     - 2.94
+     - 3.49
+     - 3.10
+     - 2.94
+     - 4.39
+   * - Latch split at SAE, code 0 (mV)
+     - column, schematic
+     - 28.7
+     - 19.8
+     - 10.9
+     - 23.1
+     - 28.3
+   * - Bitline split at SAE, code 7, mean - 3 sigma of 20 samples (mV)
      - column_split, schematic
-     - 271
-     - 303
-     - 215
-     - 265
-     - 226
-   * - Split at SAE, code 1, mean - 3 sigma of 20 samples (mV)
-     - column_split, schematic
-     - 295
-     - 325
-     - 236
-     - 283
-     - 249
-   * - Wordline to SAE, code 0 (ns)
+     - 704
+     - 789
+     - 514
+     - 592
+     - 598
+   * - Smallest SAE step (ps) and split step (mV) a code
      - column, schematic
-     - 0.349
-     - 0.485
-     - 0.296
-     - 0.380
-     - 0.495
-   * - SAE delay step a code (ps)
+     - 67.6, 85.1
+     - 86.3, 84.0
+     - 53.2, 59.1
+     - 57.4, 67.8
+     - 96.5, 68.5
+   * - RBLB peak and dip (V)
      - column, schematic
-     - 23.0 to 23.7
-     - 28.9 to 30.6
-     - 18.4 to 19.4
-     - 19.5 to 20.2
-     - 34.7 to 36.8
-   * - SAE to Q, code 1 (ns)
-     - column, schematic
-     - 0.363
-     - 0.607
-     - 0.264
-     - 0.478
-     - 0.466
+     - 1.459, -0.267
+     - 1.341, -0.252
+     - 1.571, -0.243
+     - 1.334, -0.221
+     - 1.315, -0.260
    * - Write-0 time, mean + 3 sigma of 50 samples (ns)
      - write0, schematic cell
      - 0.534
@@ -476,13 +506,6 @@ Every row in the two tables above was met except energy and the leakage stretch 
      - 0.398
      - 0.808
      - 0.619
-   * - Write-1 pulse margin, mean - 3 sigma of 20 samples (ns)
-     - write1, schematic cell
-     - 1.95
-     - 2.75
-     - 1.06
-     - 2.42
-     - 1.98
    * - Read SNM, mean - 3 sigma of 50 samples (mV)
      - snm, schematic cell
      - 210
@@ -492,11 +515,11 @@ Every row in the two tables above was met except energy and the leakage stretch 
      - 126
    * - Sense-amplifier offset sigma, 30 samples (mV)
      - offset, schematic
-     - 8.83
-     - 8.71
-     - 9.42
-     - 8.65
-     - 8.87
+     - 9.82
+     - 9.84
+     - 9.28
+     - 9.92
+     - 9.62
    * - Read current of a '1' (uA)
      - cell, schematic cell
      - 53.3
@@ -505,66 +528,71 @@ Every row in the two tables above was met except energy and the leakage stretch 
      - 47.7
      - 31.7
 
-The model_split row is set at tt only. At fs_hot the model's '0' split is 17.5 % below the macro's mean,
-outside the 15 % that the row allows at tt, while its '1' split is 8.5 % below.
+The model_split row is set at tt only. The model reads the '0' 9.8 to 16.7 % below the macro,
+because the column run that it is fitted to has its read wordline 19 to 49 ps later behind WL
+than the macro, while its '1' is within 5.2 % at every corner.
 
-.. list-table:: Energy at tt and code 7, run on commit 0adca9e (energy bench, extracted array)
+.. list-table:: Energy at tt and code 2, run on commit 1246dd9 (energy bench, extracted array)
    :header-rows: 1
 
    * - Block
      - Energy an access (pJ)
    * - Control
-     - 1.32
+     - 0.952
    * - Columns
-     - 1.03
+     - 0.850
    * - Decoder
-     - 0.478
+     - 0.481
    * - Replica
-     - 0.255
+     - 0.295
    * - Timer
-     - 0.218
+     - 0.196
    * - Array
-     - 0.0886
+     - 0.087
    * - Total, half writes and half reads of random data
-     - 3.38
-   * - Idle cycle with CEN high
-     - 0.718
+     - 2.862
+   * - Idle cycle with CEN and every input quiet
+     - 0.018
+
+Each access's energy is taken from the input change half a period before its edge to the next
+access's, so the 16 accesses hold one setup each, and the idle figure from a cycle before the
+first access in which no input moves.
 
 .. figure:: read_access.png
 
-   Read access at the code found (code 1) at each corner (trimmed bench, extracted array). The bar
+   Read access at the code found (code 2) at each corner (trimmed bench, extracted array). The bar
    is the bench's figure, and each dot is the slowest bit of one of the 32 reads, timed from the
    stored Q waveforms by the project's read-back code. Drawn by ``scripts/plots.py`` from the run
-   on commit 0adca9e.
+   on commit 1246dd9.
 
 .. figure:: split_by_code.png
 
    Split at SAE against the delay from wordline to SAE, codes 0 to 7 from left to right, without
    mismatch (column bench, schematic column with its replica, timer and row group on the extracted
-   loads of a data column and row). Each point is the smaller split of a column reading '1' and
-   one reading '0'. The bench prints only the SAE time and the split of each code and keeps no
-   waveform, so the plot has one point a code. Drawn by ``scripts/plots.py`` from the run on
-   commit 0adca9e.
+   loads of a data column and row). Solid lines are the bitline split at SAE's half swing, dashed
+   lines the split at the sense latch's inputs at SAE's 10 % point, each the smaller of a column
+   reading '1' and one reading '0'. The bench keeps no waveform, so the plot has one point a code.
+   Drawn by ``scripts/plots.py`` from the run on commit 1246dd9.
 
 .. figure:: write0_time.png
 
    Write-0 time with BLB held high at each corner, 50 mismatch samples each (write0 bench,
    schematic cell on a full bitline with its row and write drivers). The black bar and its label
    give mean + 3 sigma. A sample whose write never completes would be counted as not written. Drawn
-   by ``scripts/plots.py`` from the run on commit 0adca9e.
+   by ``scripts/plots.py`` from the run on commit 1246dd9.
 
 .. figure:: read_butterfly.png
 
    Read butterfly of the schematic cell with both wordlines on and the bitlines at VDD (snm bench),
    50 mismatch samples at tt and at ff_hot, the corner with the smallest margin. Blue is QB with Q
    forced, red is Q with QB forced, and the sample with the smallest margin is drawn bold. Drawn by
-   ``scripts/plots.py`` from the run on commit 0adca9e.
+   ``scripts/plots.py`` from the run on commit 1246dd9.
 
 .. figure:: energy_by_block.png
 
-   Energy an access at tt and code 7 by block, from each block's own supply source, and the energy
+   Energy an access at tt and code 2 by block, from each block's own supply source, and the energy
    of an idle cycle (energy bench, extracted array, 16 accesses of random data, half writes, every
-   read checked). Drawn by ``scripts/plots.py`` from the run on commit 0adca9e.
+   read checked). Drawn by ``scripts/plots.py`` from the run on commit 1246dd9.
 
 Trim code
 ---------
@@ -578,67 +606,66 @@ The code of each part is chosen on the tester by the production trim (Queltra te
 It steps the code up from 0 at 1.2 V and 25 C, writes and reads back the checkerboard and its
 inverse at each code, and keeps the first code with no error plus one guard step. A part therefore
 leaves test with a code from 1 to 7, or at code 7 flagged without a guard step, or is rejected.
-Code 1, the lowest code that the search can keep, must give at least 100 mV at mean - 3 sigma at
-every corner (project row split_code1), and code 0 at least 85 mV (split_code0).
 
-In the run on commit 0adca9e code 0 read back without error in the search at every corner, so the
-search kept code 1 with its guard step. Code 0 alone gave at least 215 mV at mean - 3 sigma at
-every corner, over twice the 100 mV of the bitline_split row, so the trim adds guard rather than
-setting the split.
+Code 0 gives less split at the sense latch's inputs than the search needs, about 37 mV, at every
+corner (10.9 to 28.7 mV, project row latch_code0), so a typical part reads wrong bits at code 0 and
+steps up. Each code adds at least 53 ps of delay and 59 mV of bitline split at every corner
+(trim_step and trim_step_split), so one guard step carries the first passing code well past the 100 mV of the
+bitline_split row, and code 7 still gives at least 514 mV at mean - 3 sigma with the replica and
+timer mismatched (split_code7). In the run on commit 1246dd9 the search read 8 to 104 wrong bits of
+512 at code 0, none at code 1, and kept code 2 at every corner.
 
 The model of read and write errors is described in the design notes (Read and write error model).
-At tt the model bench and the trimmed bench gave the figures below. A read fails if any of its
-16 bits does.
+At tt the model bench gave the figures below. The latch split is taken at SAE's 10 % point, z is
+that split over its sigma (each spread at its 95 % upper bound), and a read of 16 bits fails if any
+bit does. A read fails once in 1e12 at z = 7.41, and past that the model gives only the bound.
 
-.. list-table:: Model at tt, run on commit 0adca9e
+.. list-table:: Model at tt, run on commit 1246dd9
    :header-rows: 1
 
    * - Code
-     - Predicted split, smaller of '1' and '0' (mV)
-     - Bit failure (trimmed)
-     - Read failure (model)
+     - Bitline split (mV)
+     - Latch split (mV)
+     - Sigma (mV)
+     - z
+     - Read failure
    * - 0
-     - 286
-     - 3.9e-116
-     - 6.2e-115
+     - 119.2
+     - 29.9
+     - 14.7
+     - 2.03
+     - 0.29
    * - 1
-     - 313
-     - 1.2e-135
-     - 2.0e-134
+     - 210.5
+     - 99.7
+     - 15.8
+     - 6.33
+     - 2.0e-9
    * - 2
-     - 340
-     - 1.0e-156
-     - 1.6e-155
+     - 301.5
+     - 175.8
+     - 17.1
+     - 10.25
+     - below 1e-12
    * - 3
-     - 367
-     - 2.4e-179
-     - 3.9e-178
-   * - 4
-     - 394
-     - 1.9e-203
-     - 3.0e-202
-   * - 5
-     - 421
-     - 5.7e-229
-     - 9.1e-228
-   * - 6
-     - 448
-     - 7.7e-256
-     - 1.2e-254
+     - 392.3
+     - 250.4
+     - 18.1
+     - 13.80
+     - below 1e-12
    * - 7
-     - 475
-     - 6.0e-284
-     - 9.6e-283
-
-The bit failure at code 1 is highest at ss_cold (1.6e-71) and sf_cold (3.6e-74). At code 7 and
-ff_hot it is below the smallest double and is printed as 0.
+     - 753.4
+     - 468.7
+     - 16.9
+     - 27.70
+     - below 1e-12
 
 The replay bench runs the same search at 1.2 V and 25 C on the process and passives of each corner,
-with the model from 4 cell and 4 offset samples, then reads a column holding '1' and one holding
-'0' at the code found at the ends of supply and temperature. It kept code 1 at every corner, and
+with the model from 30 cell and 30 offset samples, then reads a column holding '1' and one holding
+'0' at the code found at the ends of supply and temperature. It kept code 2 at every corner, and
 no read was wrong.
 
-.. list-table:: Split at SAE at code 1 in the replay, run on commit 0adca9e (schematic, mV)
+.. list-table:: Split at SAE at code 2 in the replay, run on commit 1246dd9 (schematic, mV)
    :header-rows: 1
 
    * - Supply, temperature
@@ -648,37 +675,39 @@ no read was wrong.
      - sf_cold
      - fs_hot
    * - 1.08 V, -40 C
-     - 363
-     - 366
-     - 354
-     - 321
-     - 410
+     - 322
+     - 331
+     - 304
+     - 268
+     - 382
    * - 1.08 V, 125 C
-     - 245
-     - 255
-     - 232
-     - 218
-     - 275
+     - 225
+     - 240
+     - 205
+     - 191
+     - 262
    * - 1.32 V, -40 C
-     - 388
-     - 383
-     - 380
-     - 348
-     - 425
+     - 353
+     - 359
+     - 332
+     - 305
+     - 403
    * - 1.32 V, 125 C
-     - 276
-     - 287
-     - 261
-     - 249
-     - 306
+     - 256
+     - 271
+     - 232
+     - 224
+     - 289
 
 Layout
 ------
 
-Only the array is drawn, by ``layout/queltra_array.tcl``. With its ring of 68 dummy cells and four
-rows of substrate ties it measures 101.7 um by 70.4 um. It is DRC clean and matches its netlist in
-LVS (array configuration, run on commit 0adca9e). The periphery has no layout yet, so the macro has
-no outline, pin placement or LEF view.
+Only the array is drawn, by ``layout/queltra_array.tcl``. With its ring of 68 dummy sites, which
+hold no transistors, and four rows of substrate ties it measures 101.7 um by 70.4 um. Its bitlines
+run on Metal2 1.185 um from their shields (17.2 fF on BL and 14.8 fF on BLB), every row line and
+bitline reaches its edge, and the kit's fill is blocked over it, so a chip's fill cannot change its
+loads. It is DRC clean and matches its netlist in LVS (array configuration, run on commit 1246dd9).
+The periphery has no layout yet, so the macro has no outline, pin placement or LEF view.
 
 .. figure:: queltra_array.png
 
@@ -692,7 +721,7 @@ The following have not been measured or made:
 
 - a Liberty view and its timing arcs, so the macro cannot be timed by a tool
 - the minimum clock period and the minimum setup and hold of every input
-- the energy an access at the code found (the energy bench holds code 7)
+- the energy an access at codes other than 2, the code kept at tt
 - the layout of the periphery, and with it extraction of anything but the array
 - the macro on silicon, and the production trim on a part
 
@@ -709,7 +738,7 @@ check with it.
    * - Fault
      - Patch
      - Must fail
-     - Run on commit 0adca9e
+     - Run on commit 1246dd9
    * - The gate of N5 is tied to VDD, so the feedback is never cut and a write-0 never completes.
      - ``tests/faults/n5_gate_vdd.patch``
      - write0_nominal, one run at tt
@@ -717,7 +746,7 @@ check with it.
    * - The p+ strip of the second row of substrate ties is dropped from the layout script.
      - ``tests/faults/missing_tie_row.patch``
      - drc of the array configuration
-     - caught, 18 LU.b violations
+     - caught, 32 LU.b violations
    * - The trim-search engine keeps the first code that reads back clean and drops the guard step.
      - ``tests/faults/no_guard_step.patch``
      - logic_bench (trim_rtl)
@@ -726,5 +755,4 @@ check with it.
        the amplifier.
      - ``tests/faults/sense_half_latch_device.patch``
      - predicted_read_z (model)
-     - caught, z 3.93 at the kept code against 7.41 (``signoff sim`` of the model bench at tt on a
-       patched copy)
+     - caught, z 3.93 at the kept code against 7.41

@@ -437,11 +437,22 @@ with the old control), and every margin and gap of the two runs is within 15 ps 
 (scratch runs without mismatch). Every macro run now prints its iterations, stops its clock after the last access and
 ends half a period after that access's sample (69 ns for the short bench in place of 70).
 
+The whole run on commit 1246dd9, held to 2 cores on a clean clone with an empty HOME, took 5,619 s
+and 181.7 core-minutes and ended SIGNOFF PASS, inside the 100 minutes and about 190 core-minutes of
+the budget. The march left CI (function_typical is judged on trimmed at tt), the dummy ring lost
+its 476 devices, the control lost 248, the reads end one delay cell and three gates after SAE, and
+the macro decks damp the trapezoidal method. The five trimmed macro runs took 40,366 to 43,639 Newton
+iterations each, against about 47,000 for the same 64 accesses before, and each trimmed run took
+about 22 minutes with two at a time. Against that, the model's block runs grew from 8 cell and 6
+offset samples to 30 of each (with a second SAE run in every cell sample), about 4.2 minutes a
+build, and the model is built 11 times (trimmed and replay at five corners, the model bench) and
+once more for the planted fault.
+
 Read and write error model
 --------------------------
 The model (``queltra/model.py``) predicts the failure of a read at each trim code from block runs
 made inside the bench that uses it, at that bench's corner. The runs are functions of
-``queltra/blocks.py``, so that trimmed can make the same runs at each corner.
+``queltra/blocks.py``, so that trimmed, model and replay make the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -449,15 +460,17 @@ made inside the bench that uses it, at that bench's corner. The runs are functio
    * - Input
      - Run
      - Samples
-   * - Split against time, SAE time at each code
+   * - Split against time on the bitlines and at the latch's inputs, SAE time and its 10 % point at
+       each code
      - ``benches/column.inc`` at codes 0 and 7 without mismatch, each run ended once SAE is up
      - none
-   * - Spread of the split
-     - ``benches/column.inc`` at code 7, run to 0.1 ns past SAE at code 7
-     - seeds 1 to 8
+   * - Spread of the latch split, and of SAE at codes 1 and 7
+     - ``benches/column.inc`` at code 7 to 0.1 ns past SAE, then at code 1 until SAE, with mismatch
+       on cells, replica and timer
+     - seeds 1 to 30
    * - Offset of the sense amplifier
      - the deck and bisection of the offset bench
-     - seeds 1 to 6
+     - seeds 1 to 30
    * - Noise of the sense amplifier
      - ``benches/sense_noise.sp``, .noise
      - none
@@ -466,23 +479,25 @@ made inside the bench that uses it, at that bench's corner. The runs are functio
        bench
      - seed 1
 
-Times are taken from each run's own wordline at half swing, so the mismatch of the replica and the
-timer leaves the cell samples alone. Each column's split is fitted with a line over the window from
-SAE at code 0 to SAE at code 7, and SAE time with a line through codes 0 and 7. The column bench's
-eight codes lie within 0.4 ps of that line at tt. A bit fails with the probability of the column
-('1' or '0') that fails more often at that code, and a read of 16 bits fails if any bit does.
+Each value is timed from its own wordline: WL for a '1', RWL for a '0'. The bitline split, which the
+specification names, is taken at SAE's half swing, and the latch split, which decides the read, at
+SAE's 10 % point, where the pass gates start to close. Each code takes its own line through the
+points within a quarter of a step of its time (design notes, Model line through the whole window of
+the codes). Each sigma is taken at its 95 % upper confidence bound, from the chi-square quantile of
+its samples: the spread of the latch split over cell mismatch, the spread of SAE over replica and
+timer mismatch times the latch's slope, the offset, and the noise. z is the latch split over their
+sum in quadrature, a bit fails with Phi(-z) for the value ('1' or '0') with the lower z, and a read
+of 16 bits fails if any bit does. A read fails once in 1e12 at z = 7.41, so the model prints beside
+each code the split that 7.41 needs, and past that z it prints the failure only as a bound.
 
 Three choices need recording:
 
 - The offset is taken about zero, not about the sample mean. The amplifier is symmetric, so a
-  mean offset is a fault and must count against the split as much as the spread does. The planted
-  fault (MXNL at half width) gives -48.9 mV with no mismatch (offset bench deck at tt, scratch run),
-  while the spread about the mean of the model's six samples at tt only rises from 10.5 to
-  12.9 mV, under the 15 mV of sa_offset.
-- The fit does not see the amplifier's kickback. As SAE rises, the latch starts to pull its low
-  input through the closing pass gates, so the split at SAE's half swing in the code 0 run is
-  258.1 mV against 243.7 mV from the fit (5.6 %, fit_error_pct). The model gives the split that the
-  cell alone makes.
+  mean offset is a fault and must count against the split as much as the spread does. With the
+  planted fault (MXNL at half width) the model bench at tt gives z 3.93 at the code the search
+  keeps, against 10.25 without it.
+- The spread of SAE is counted in every bit's z, although the search on each part already sees
+  that part's own replica and timer, so the model's probabilities err on the safe side there.
 - The noise term is an estimate. ngspice has no periodic noise analysis and its devices are silent
   in transient, so the deck takes the differential noise on the latch nodes with SAE low, where
   they track the bitlines, from .noise integrated from 1 kHz to 1 THz. That is the noise that SAE
@@ -492,91 +507,42 @@ Three choices need recording:
   without klu. A stand-in amplifier whose latch nodes are the bitlines gives the kT/C of the two
   30 fF loads within 3 % (``tests/test_blocks.py``).
 
-The figures below come from the model bench in the whole run on commit 0adca9e (tt), after the
-column run took the control's own enable gates (see the section on the model split below). The
-ss_cold column is from ``signoff sim signoff/queltra.toml model --corner ss_cold`` before that
-change, on commit b95157d, and its split and SAE times are earlier by about 40 mV and 40 ps.
+The figures below come from the model bench in the whole run on commit 1246dd9 (tt).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_cold, before the change
-   * - SAE at code 0 after the wordline (ns)
-     - 0.349
-     - 0.423
-   * - SAE step (ps)
-     - 23.4
-     - 29.9
-   * - Split at code 0, code 1 and code 7 (mV)
-     - 285.7, 312.8, 475.1
-     - 267.8, 296.1, 466.1
-   * - Spread of the split at code 1, weaker column (mV)
-     - 20.3
-     - 25.2
-   * - Offset about zero, 6 samples (mV)
-     - 9.96
-     - 10.89
+   * - SAE at code 0 after WL, and the step (ns, ps)
+     - 0.175, 71.6
+   * - Spread of SAE at code 1 and code 7, upper bounds (ps)
+     - 8.6, 18.7
+   * - RWL after WL (ns)
+     - 0.060
+   * - Offset about zero, upper bound of 30 samples (mV)
+     - 12.4
    * - Noise (mV)
-     - 1.16
-     - 1.04
-   * - Read failure at code 1
-     - 2.0e-134
-     - 8.5e-87
-   * - Write pulse, least write-0 margin (ns)
-     - 3.43, 2.92
-     - 4.46, 3.49
+     - 1.17
+   * - Bitline split at codes 0, 1 and 2 (mV)
+     - 119.2, 210.5, 301.5
+   * - Latch split at codes 0, 1 and 2 (mV)
+     - 29.9, 99.7, 175.8
+   * - Sigma at codes 0, 1 and 2 (mV)
+     - 14.7, 15.8, 17.1
+   * - z at codes 0, 1 and 2
+     - 2.03, 6.33, 10.25
+   * - Latch split that 1e-12 needs at code 2 (mV)
+     - 127.1
+   * - Read failure at codes 0 and 1, and at code 2
+     - 0.29, 2.0e-9, below 1e-12
+   * - Code the search keeps against the model
+     - 2
+   * - Largest error of the model against the column run at codes 0 and 7 (%)
+     - 4.5
+   * - Write-0: pulse, smallest margin of 8 cells, margin over its spread
+     - 2.89 ns, 2.37 ns, 472 sigma
 
-The '0' column has the wider spread (19 to 20 mV at tt against 4 mV for the '1' column on commit
-b95157d), so it can be the weaker column although its split is nearly twice as large. The write-0
-margin is 373 sigma at tt, where the probability is below the smallest double, so the bench
-prints the margin in sigma in its place. With the planted fault the model's offset was 47.2 mV and
-the read failure at code 1 2.5e-8, which misses the 1e-12 row (``signoff sim`` of the model bench
-at tt on a patched copy of commit b95157d), and the whole run on commit 0adca9e caught it again.
-
-The replay bench runs the tester's search, the engine in Icarus as in trimmed, at 1.2 V and 25 C on
-the process and passives of each corner, with the same model from 4 cell and 4 offset samples, then
-reads both columns at the code found at 1.08 V and 1.32 V, each at -40 C and 125 C. Every corner
-gives code 1, because code 0 already reads 512 bits without error in the search. The splits below
-are from the whole run on commit 0adca9e, and the run on commit 1f8100f gave the same.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Split at code 1 (mV)
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_hot
-   * - 1.08 V, -40 C
-     - 363.4
-     - 366.3
-     - 354.4
-     - 321.1
-     - 409.5
-   * - 1.08 V, 125 C
-     - 245.0
-     - 254.9
-     - 231.8
-     - 217.7
-     - 275.0
-   * - 1.32 V, -40 C
-     - 388.2
-     - 383.5
-     - 379.6
-     - 348.3
-     - 424.6
-   * - 1.32 V, 125 C
-     - 276.3
-     - 286.6
-     - 260.5
-     - 249.2
-     - 305.5
-
-No read was wrong (schematic cells, without mismatch at the ends). In that run the model bench
-took 1.7 CPU-minutes at tt and the replay 8 for the five corners.
 
 Model split against the macro
 -----------------------------

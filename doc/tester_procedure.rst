@@ -97,9 +97,9 @@ finding S3).
 
 The kept code is not run again. The sense-enable delay rises with every code (the project's
 trim_step and trim_step_split rows ask for at least 45 ps and 45 mV of split a step), so the split
-at the kept code is at least that of the first passing code plus one step. In the column bench at
-the five corners one step adds 53 to 99 ps of delay and 52 to 85 mV of bitline split without
-mismatch. Code 0 gives less split at the sense latch's inputs than the search needs at every corner
+at the kept code is at least that of the first passing code plus one step. In the column bench of
+the whole run on commit 1246dd9 the smallest step is 53 to 96 ps of delay and 59 to 85 mV of
+bitline split without mismatch over the five corners. Code 0 gives less split at the sense latch's inputs than the search needs at every corner
 (project row latch_code0, at most 37 mV), so a typical part steps up at least once, and code 7 gives
 at least 100 mV on the bitlines at mean - 3 sigma with the replica and timer mismatched (project
 row split_code7), so a part that first passes at code 7 still reads with margin.

@@ -41,94 +41,105 @@ Its sense enable comes from a replica bitline whose delay is set by a 3-bit trim
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 0adca9e. It ended
-SIGNOFF PASS for the drawn array (`signoff/array.toml`) and SIGNOFF OPEN for the macro
-(`signoff/queltra.toml`), whose only failed item, energy, stands in `signoff/pending`, so the macro
-is not signed off. The run on commit 1f8100f, on 2 cores, gave the same verdicts, and the rows of
-the specification, the figures at each corner and the project rows that were compared with it
-(write1_margin, split_code1, leakage and the engine's slacks) were the same. The 16 x 16 array is
-drawn and every macro bench simulates its extracted netlist (capacitance only). Every other block is
-simulated from its schematic. trimmed finds the code at each corner with the model and the
-trim-search engine, and kept code 1 at every corner.
+The figures below come from one run of `.ci/run` on a clean clone of commit 1246dd9, beside a copy
+of the shared documents, with an empty HOME and held to 2 cores (`taskset -c 0,1`). It ended
+SIGNOFF PASS for the drawn array (`signoff/array.toml`) and SIGNOFF PASS for the macro
+(`signoff/queltra.toml`), so every row of the specification is met and the macro is signed off.
+The leakage stretch row is missed, as stretch rows may be, and gates nothing. The 16 x 16 array is
+drawn and every macro bench simulates its extracted netlist (capacitance only). Every other block
+is simulated from its schematic. trimmed finds the code at each corner with the model and the
+trim-search engine, and kept code 2 at every corner.
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | 0 errors | 0 errors, 32 of 32 reads | tt | extracted array | met |
 | function_corners | 0 errors | 0 errors, 32 of 32 reads | every corner | extracted array | met |
-| read_access | at most 5 ns | 1.85 ns | ss_cold | extracted array | met |
-| bitline_split | at least 100 mV | 256 mV | ff_hot | extracted array | met |
-| energy | at most 3 pJ | 3.38 pJ | tt | extracted array | missed after three attempts, pending |
-| model_split | at most 15 % | 12.9 % | tt | model against extracted array | met |
+| read_access | at most 5 ns | 1.556 ns | ss_cold | extracted array | met |
+| bitline_split | at least 100 mV | 219.6 mV | ff_hot | extracted array | met |
+| energy | at most 3 pJ | 2.862 pJ | tt, code 2 | extracted array | met |
+| model_split | at most 15 % | 9.78 % | tt | model against extracted array | met |
 | write0_time | at most 2 ns, mean + 3 sigma | 0.994 ns | ss_cold, 50 samples | schematic cell | met |
-| read_snm | at least 60 mV, mean - 3 sigma | 105 mV | ff_hot, 50 samples | schematic cell | met |
-| sa_offset | at most 15 mV, sigma | 9.42 mV | ff_hot, 30 samples | schematic | met |
+| read_snm | at least 60 mV, mean - 3 sigma | 104.6 mV | ff_hot, 50 samples | schematic cell | met |
+| sa_offset | at most 15 mV, sigma | 9.92 mV | sf_cold, 30 samples | schematic | met |
 | logic_bench | 0 failures | 0 | | RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | met |
-| logic_setup_slack | at least 0 ns | 1.79 ns | slow | routed engine | met |
+| logic_setup_slack | at least 0 ns | 1.77 ns | slow | routed engine | met |
 | logic_hold_slack | at least 0 ns | 0.126 ns | fast | routed engine | met |
 | logic_route | 0 violations | 0 | | routed engine | met |
-| leakage | at most 500 pA a bit | 91,071 pA | ff_hot | extracted array | missed (stretch) |
-| read_access_stretch | at most 4 ns | 1.85 ns | ss_cold | extracted array | met (stretch) |
+| leakage | at most 500 pA a bit | 81,749 pA | ff_hot | extracted array | missed (stretch) |
+| read_access_stretch | at most 4 ns | 1.556 ns | ss_cold | extracted array | met (stretch) |
 
 The figures at each corner:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Trim code kept by the search | 1 | 1 | 1 | 1 | 1 |
-| Read access at that code (ns) | 1.24 | 1.85 | 0.97 | 1.46 | 1.67 |
-| Bitline split at SAE at that code, smallest (mV) | 348 | 377 | 256 | 309 | 284 |
-| Model split against the macro's mean (%) | 12.9 | 14.0 | 9.5 | 8.1 | 17.5 |
-| Read access at code 7, short bench (ns) | | 2.03 | | | 1.86 |
-| Split at SAE, code 0, mean - 3 sigma (mV) | 271 | 303 | 215 | 265 | 226 |
-| Split at SAE, code 1, mean - 3 sigma (mV) | 295 | 325 | 236 | 283 | 249 |
-| Split at the replayed code, smallest over the four ends (mV) | 245 | 255 | 232 | 218 | 275 |
+| Trim code kept by the search | 2 | 2 | 2 | 2 | 2 |
+| Wrong bits in the search's 512 at code 0, and at code 1 | 8, 0 | 37, 0 | 104, 0 | 28, 0 | 8, 0 |
+| Read access at that code (ns) | 1.016 | 1.556 | 0.789 | 1.197 | 1.376 |
+| Earliest change of Q after a read's edge (ns) | 0.938 | 1.442 | 0.734 | 1.107 | 1.277 |
+| Bitline split at SAE at that code, smallest (mV) | 290 | 319 | 220 | 255 | 259 |
+| Model split against the macro's mean, larger of '1' and '0' (%) | 9.8 | 13.7 | 11.1 | 14.6 | 16.7 |
+| Latch split at code 0, column bench (mV) | 28.7 | 19.8 | 10.9 | 23.1 | 28.3 |
+| Smallest trim step (ps, and mV of bitline split) | 67.6, 85.1 | 86.3, 84.0 | 53.2, 59.1 | 57.4, 67.8 | 96.5, 68.5 |
+| Bitline split at code 7, mean - 3 sigma of 20 samples (mV) | 704 | 789 | 514 | 592 | 598 |
+| Read access at code 7, short bench (ns) | | 2.029 | | | 1.882 |
+| Split at the replayed code, smallest over the four ends (mV) | 225 | 240 | 205 | 191 | 262 |
+| RBLB peak and dip (V) | 1.459, -0.267 | 1.341, -0.252 | 1.571, -0.243 | 1.334, -0.221 | 1.315, -0.260 |
+| Data bitline peak and dip (V) | 1.247, -0.105 | 1.114, -0.116 | 1.386, -0.023 | 1.118, -0.113 | 1.119, -0.049 |
 | Write-0, mean + 3 sigma (ns) | 0.534 | 0.994 | 0.398 | 0.808 | 0.619 |
 | Read SNM, mean - 3 sigma (mV) | 210 | 236 | 105 | 230 | 126 |
-| Sense-amplifier offset sigma (mV) | 8.83 | 8.72 | 9.42 | 8.65 | 8.87 |
-| Write-1 pulse margin, mean - 3 sigma (ns) | 1.95 | 2.75 | 1.06 | 2.42 | 1.98 |
-| Write pulse in the macro, shortest (ns) | 3.44 | 4.37 | 3.06 | 3.74 | 4.52 |
-| Read current of a '1' (uA) | 53.3 | 43.7 | 51.5 | 47.7 | 31.7 |
+| Sense-amplifier offset sigma (mV) | 9.82 | 9.84 | 9.28 | 9.92 | 9.62 |
+| Write pulse in the macro, shortest (ns) | 2.94 | 3.49 | 3.10 | 2.94 | 4.39 |
+| Newton iterations of the trimmed macro run | 43,639 | 42,412 | 40,366 | 43,187 | 40,430 |
 
-model_split is judged at tt alone. At fs_hot the model reads 17.5 % below the macro for a '0'
-(476.6 against 577.4 mV), and that corner has not been looked into further.
+Read access after trim fell from 1.85 ns to 1.556 ns at ss_cold, short of the 1.45 ns that the
+plan aimed at. The model reads the '0' 9.8 to 16.7 % low, because the read wordline of the column
+run that it is fitted to lags WL by 19 to 49 ps more than in the macro; model_split is judged at tt,
+where it is met (design notes, Model's '0' split low at every corner).
 
 The project adds rows of its own, in the same run.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| write1_margin | at least 0.5 ns, mean - 3 sigma | 1.06 ns | ff_hot, 20 samples |
-| write1_held | at least 0.9 | 0.995 | ff_hot, 20 samples |
-| write0_margin | at least 0.5 ns, mean - 3 sigma | 2.62 ns | ff_hot, 20 samples |
-| write0_held | at least 0.9 | 1 | ff_hot, 20 samples |
-| write_pulse | at least 2.5 ns | 3.04 ns | ff_hot, 20 samples |
-| feedback_before_wordline | at least 0.2 ns | 0.381 ns | ff_hot, 20 samples |
-| wordline_before_feedback | at least 0.1 ns | 0.426 ns | ff_hot, 20 samples |
-| wordline_before_driver | at least 0.1 ns | 0.279 ns | ff_hot, 20 samples |
-| feedback_before_precharge | at least 0.1 ns | 0.206 ns | ff_hot, 20 samples |
-| driver_before_precharge | at least 0.1 ns | 0.298 ns | ff_hot, 20 samples |
-| read_access_code7 | at most 5 ns | 2.03 ns | ss_cold |
+| latch_code0 | at most 37 mV | 28.7 mV | tt |
+| split_code7 | at least 100 mV, mean - 3 sigma | 514 mV | ff_hot, 20 samples |
+| latch_kept | at least 850 mV, mean - 3 sigma | 1,080 mV | fs_hot, 20 samples |
+| trim_step | at least 45 ps | 53.2 ps | ff_hot |
+| trim_step_split | at least 45 mV | 59.1 mV | ff_hot |
+| rblb_peak | at most 1.65 V | 1.571 V | ff_hot |
+| rblb_dip | at least -0.3 V | -0.267 V | tt |
+| bitline_peak | at most 1.65 V | 1.386 V | ff_hot |
+| bitline_dip | at least -0.3 V | -0.116 V | ss_cold |
+| q_glitches | 0 | 0 | every corner |
+| q_stray_changes | 0 | 0 | every corner |
+| read_access_code7 | at most 5 ns | 2.029 ns | ss_cold |
+| predicted_split_kept | at least 100 mV | 301.5 mV | tt |
+| predicted_read_z | at least 7.41 | 10.25 | tt |
+| replay_split | at least 100 mV | 191.4 mV | sf_cold |
+| replay_errors | 0 | 0 | every corner |
+| write1_margin | at least 0.5 ns, mean - 3 sigma | 1.02 ns | ff_hot, 20 samples |
+| write1_held | at least 0.9 | 0.996 | ff_hot, 20 samples |
+| write0_margin | at least 0.5 ns, mean - 3 sigma | 1.91 ns | sf_cold, 20 samples |
+| write0_held | at least 0.9 | 1.000 | ff_hot, 20 samples |
+| write_pulse | at least 2.5 ns | 2.86 ns | tt, 20 samples |
+| feedback_before_wordline | at least 0.2 ns | 0.429 ns | ff_hot, 20 samples |
+| wordline_before_feedback | at least 0.1 ns | 0.459 ns | ff_hot, 20 samples |
+| wordline_before_driver | at least 0.1 ns | 0.317 ns | ff_hot, 20 samples |
+| feedback_before_precharge | at least 0.1 ns | 0.193 ns | ff_hot, 20 samples |
+| driver_before_precharge | at least 0.1 ns | 0.281 ns | ff_hot, 20 samples |
 | read_current | at least 5 uA | 31.7 uA | fs_hot |
 | read_paths | at least 1 | 1.27 | ss_cold |
 | read_bump | at most 80 mV | 38.1 mV | ff_hot |
 | write0_nominal | at most 2 ns | 0.514 ns | tt |
-| split_code0 | at least 85 mV, mean - 3 sigma | 215 mV | ff_hot, 20 samples |
-| split_code1 | at least 100 mV, mean - 3 sigma | 236 mV | ff_hot, 20 samples |
-| trim_step | at least 10 ps | 18.4 ps | ff_hot |
-| predicted_split_code1 | at least 100 mV | 313 mV | tt |
-| predicted_read_failure | at most 1e-12 | 2.0e-134 | tt |
-| replay_split | at least 100 mV | 218 mV | sf_cold |
-| replay_errors | 0 | 0 | every corner |
 
-The energy bench gives, for each access at tt: control 1.32 pJ, columns 1.03 pJ, decoder 0.48 pJ,
-replica 0.26 pJ, timer 0.22 pJ and array 0.09 pJ, and 0.72 pJ for an idle cycle with CEN high.
+The energy bench gives, for each access at tt and code 2: control 0.952 pJ, columns 0.850 pJ,
+decoder 0.481 pJ, replica 0.295 pJ, timer 0.196 pJ and array 0.087 pJ, and 0.018 pJ for an idle
+cycle with CEN and every input quiet.
 
-The split at sense enable is well above 100 mV at every code, because the cell's read current
-(31.7 to 53.3 uA through the three-stack, cell bench) drops a data bitline by 100 mV within 0.15 to
-0.24 ns of its wordline on the extracted array, and all 16 replica cells already fire. The trim
-therefore adds guard rather than setting the split, and the search keeps code 1 (code 0 plus the
-guard step) everywhere. The energy row is missed at 3.38 pJ after three attempts, and the leakage
-row (stretch) is out of reach with this cell, because the long, low-threshold N2, N3 and N4 leak
-most. Both stand in `signoff/pending` with their causes.
+The trim now sets the sense timing. Code 0 gives less split at the sense latch's inputs than the
+search needs at every corner, so the search reads wrong bits at code 0, passes code 1 and keeps
+code 2 with its guard step. The leakage stretch row is out of reach with this cell, because the
+long, low-threshold N2, N3 and N4 leak most, and stands in `signoff/pending` with its cause.
 
 The shortest bench of each block was also run at four crossings that the corners leave out
 (ss and ff at 1.08 V and 125 C, ss with best-case and ff with worst-case passives). Every block
@@ -145,27 +156,22 @@ and the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 12 or later (`iverilog`
 OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` for the trim-search engine, and Python 3
 with numpy, scipy and pytest (installed by `.ci/run`).
 
-| Command | What it does | Time on 8 cores |
+| Command | What it does | Time |
 |---|---|---|
 | `make all` | Netlists the cells, writes the stimulus, checks the generated array netlist and draws the array in Magic | about 1 minute |
-| `make check` | Everything above, the unit tests, then `signoff run` on `signoff/array.toml` and `signoff/queltra.toml` | 44 minutes, 335 core-minutes (126 minutes and 250 core-minutes on 2 cores) |
-| `make typical` | The march bench at tt alone (64 accesses) | about 30 minutes on one core |
-| `make crossings` | The shortest bench of each block at the four crossings, not in CI | about 15 minutes |
+| `make check` | Everything above, the unit tests, then `signoff run` on `signoff/array.toml` and `signoff/queltra.toml` | 93.7 minutes and 181.7 core-minutes on 2 cores |
+| `make typical` | The march bench at code 7 at tt alone (64 accesses) | about 17 minutes on one core |
+| `make crossings` | The shortest bench of each block at the four crossings, not in CI | about 5 minutes on 6 cores |
 | `make picture` | `doc/queltra_array.png` from the drawn array, not in CI | seconds |
 | `make plots RUN=folder` | The datasheet's plots in `doc/` from the outputs of a whole sign-off run (this checkout's own by default), drawn with KLayout's Qt, not in CI | seconds |
 
 `make check` is the test command that CI runs. `.ci/run` prints the pending list first and its wall
-time and CPU time last. The run above took 3,061 s of wall time and 382.2 core-minutes on 8 cores,
-and the run on commit 0a1e92b, which only gives the model one call for its failures at each code,
-took 2,651 s and 335.3 core-minutes on 8 cores with a values.csv identical to that of the run on
-commit 1f8100f. The run on commit 1f8100f was held to 2 cores (`taskset -c 0,1`) and took 7,558 s
-and 249.7 core-minutes. The same work took 339.3 core-minutes on 8 cores with nothing else running
-(commit e0c7776), because each of eight simulations at once runs about 1.4 times slower than one of
-two. Every one of these runs is over the plan's budget of 200 core-minutes, and the 2-core run is 6
-minutes over the 120 that CI allows. On 2 cores each of the six whole-macro runs (trimmed at five
-corners and the march) took 26 to 31 minutes, and with the energy and short benches they took 183 of
-the 250 core-minutes. The budget stands in `signoff/pending`, and the four attempts to cut it are in
-the design notes.
+time and CPU time last. The run above, held to 2 cores (`taskset -c 0,1`), took 5,619 s of wall time
+and 181.7 core-minutes, inside the plan's budget of 100 minutes on 2 cores and the 120 minutes that
+CI allows. The five trimmed runs took about 22 minutes each, two at a time, and printed 40,366 to
+43,639 Newton iterations for their macro runs, against about 47,000 for the same 64 accesses before
+the dummy ring lost its devices and the reads were shortened. The run time on 8 cores is given
+below.
 
 ## Design
 
@@ -194,14 +200,15 @@ A read raises WL and RWL of the addressed row, and the replica wordline 60 to 10
 because the replica's driver takes RDEN through two stages where a data row takes four. All 16
 replica cells discharge the replica bitline. At code 0 the fast detector drives the SAE driver
 alone. Codes 1 to 7 pass through the slow detector, whose node carries the steps that TRIM
-switches in (about 54 to 99 ps and 52 to 85 mV of split a code, column bench). The output latch is
+switches in (at least 53 ps and 59 mV of bitline split a code at every corner, column bench in the
+run on commit 1246dd9). The output latch is
 transparent from RDEN, so Q follows the sense amplifier as soon as it resolves. The amplifier's
 pass gates close as SAE rises, so its latch decides on the split at its inputs alone, and the read
 wordlines fall one delay cell and three gates after SAE. LATCH falls as precharge returns, and
 precharge restores the replica bitline, which takes SAE down.
 
 The trim sets SAE where the split is just enough on each part. Code 0 gives less split at the sense
-latch's inputs than the search needs at every corner (10.9 to 28.7 mV, column bench), and the
+latch's inputs than the search needs at every corner (10.9 to 28.7 mV, same run), and the
 search keeps the first clean code plus one guard step.
 
 A write first drives FB of the addressed row low, which cuts the feedback of its cells, and drives
@@ -270,16 +277,17 @@ and that part of the specification stays on the pending list with this reason.
 ## Simulation
 
 Every simulation uses ngspice with `reltol=1e-3`, the KLU solver and one thread, and the macro
-benches take at most a 0.1 ns step. A 0.2 ns step cut a run by 11 % but stopped the march at tt with
-"Timestep too small", and in the whole march at tt a 0.25 or 0.4 ns limit saved under 6 % of the
-Newton iterations and none of the time, because the switching of each access sets both (design
-notes). The whole macro with its bench has 3,872 PSP transistors, since the dummy ring holds none
-(it held 476), and the extracted array adds about 6,900 coupling capacitors. A
-four-access run (`signoff sim signoff/queltra.toml short --corner tt`) took 4 min 14 s on a
-machine shared with other runs, about 36 s a clock cycle, and each 64-access macro run takes about
-40 CPU-minutes. An iteration costs about 30 ms, almost all of it in the PSP devices. A 7 ns clock
-would remove only quiet time points, under a tenth of a macro run, and a write at ss_cold ends 7.2
-ns after its edge, so the benches keep a 10 ns clock.
+benches take at most a 0.1 ns step with the trapezoidal method damped (`xmu=0.4`). Undamped, the
+kit buffer on CLK rang and stopped trimmed at sf_cold with "Timestep too small". The damped method
+lands within 21 ps of a run with a 20 ps step on the short bench's read access at tt, where the
+undamped one lands within 38 ps, and takes 6 % fewer Newton iterations (design notes). The whole
+macro has 3,525 PSP transistors and 3,661 with its bench, since the dummy ring holds none and the control has 424 (from 672), and the extracted
+array adds about 6,900 coupling capacitors. Every macro run prints its transient Newton iterations,
+the stable measure of its cost, because the time an iteration takes moves by about 30 % from one
+machine and load to the next. A 64-access trimmed run takes 40,000 to 44,000 iterations and about
+17 minutes of one core, and the four-access short bench about 3,500. A 7 ns clock would remove only
+quiet time points, and a write at ss_hot_low ends 8.6 ns after its edge, so the benches keep a
+10 ns clock.
 
 ## Verification
 
