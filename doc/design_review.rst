@@ -35,8 +35,9 @@ on the pending list (``signoff/pending``).
      - breaks bitline_split
      - Code 0 gives at least 85 mV and code 1, the lowest code the search can return, at least
        100 mV at every corner.
-     - Now: column_split rows split_code0 and split_code1 at every corner, 20 samples, mean
-       minus 3 sigma.
+     - The fix was replaced by that of G1 and Q2: code 0 now lies below the search's need, and each
+       step adds at least 45 mV. Now: column rows latch_code0, trim_step and trim_step_split at every
+       corner, column_split row split_code7, and bitline_split on trimmed at the code kept.
    * - R4
      - Precharge inside the FB-low window lifts QB of a cell just written to '1'.
      - breaks function
@@ -113,8 +114,8 @@ on the pending list (``signoff/pending``).
      - A fast replica can leave code 1 below 100 mV.
      - breaks the split after trim
      - Code 1 is budgeted with the replica and detector at their 3 sigma fast limit.
-     - Now: column_split rows with mismatch on the columns, replica and timer, 20 samples at every
-       corner.
+     - Now: column_split row split_code7 (code 7 at mean - 3 sigma) with mismatch on the columns,
+       replica and timer, 20 samples at every corner, and bitline_split at the code kept.
 
 Review of the first cut
 -----------------------
@@ -141,8 +142,8 @@ form.
      - weak design
      - The timer drives SAE from the detector in at most two stages at code 0, and each code adds
        thermometer-coded load on the detector's node. k is raised until code 0 gives 85 mV.
-     - column bench at every corner with 20 samples: project rows split_code0 (at least 85 mV)
-       and split_code1 (at least 100 mV) at mean minus 3 sigma.
+     - column bench at every corner: project rows latch_code0, trim_step and trim_step_split
+       (G1 changed the aim from 85 mV at code 0 to code 0 below the search's need).
    * - F2
      - At ff_hot the 0.3 um by 0.3 um tail gives 90 uA, the input pair runs at gm/Id 10.7, and the
        second stage is released with 0.85 mV on the integrating nodes for a 10 mV input. Offset
@@ -214,9 +215,8 @@ form.
      - Whole-macro rows first in the lock, a 64-access march, inverter Q loads, write0 ending once
        written, faults on one-run rows.
      - .ci/run prints the CPU time beside the wall time, and the README records both. The run on
-       commit 0adca9e took 382 core-minutes on 8 cores, and the run on commit 1f8100f 250
-       core-minutes and 126 minutes on 2 cores, still over the budget, which stands in the
-       pending list as ci_budget.
+       commit 1246dd9 held to 2 cores took 5,619 s and 181.7 core-minutes, inside the budget
+       (G14).
    * - F13
      - Figures in the documents came from scratch decks that were not kept (one-cell sweeps, the
        column and timer run, the energy split).
