@@ -227,8 +227,9 @@ form.
      - Ending the read wordlines at SAE either saves nothing or costs reads. Cut shorter than the
        amplifier's decision, the floating bitlines lose about 25 mV of split to kickback.
      - breaks reads at ff_hot
-     - The wordlines stay up until LATCH has captured the decision.
-     - ctrl bench, and trimmed at every corner.
+     - The wordlines stay up until LATCH has captured the decision. Replaced by the fix of G3, once
+       the pass gates isolate the latch at SAE.
+     - column_split row latch_kept, and trimmed at every corner.
    * - P2
      - Switching replica cells off gives steps of 4 to 113 ps from k = 8, far from even.
      - guard step of about 10 mV
