@@ -159,7 +159,7 @@ with numpy, scipy and pytest (installed by `.ci/run`).
 | Command | What it does | Time |
 |---|---|---|
 | `make all` | Netlists the cells, writes the stimulus, checks the generated array netlist and draws the array in Magic | about 1 minute |
-| `make check` | Everything above, the unit tests, then `signoff run` on `signoff/array.toml` and `signoff/queltra.toml` | 93.7 minutes and 181.7 core-minutes on 2 cores |
+| `make check` | Everything above, the unit tests, then `signoff run` on `signoff/array.toml` and `signoff/queltra.toml` | 93.7 minutes and 181.7 core-minutes on 2 cores, 30.6 minutes and 190.0 core-minutes on 8 |
 | `make typical` | The march bench at code 7 at tt alone (64 accesses) | about 17 minutes on one core |
 | `make crossings` | The shortest bench of each block at the four crossings, not in CI | about 5 minutes on 6 cores |
 | `make picture` | `doc/queltra_array.png` from the drawn array, not in CI | seconds |
@@ -170,8 +170,11 @@ time and CPU time last. The run above, held to 2 cores (`taskset -c 0,1`), took 
 and 181.7 core-minutes, inside the plan's budget of 100 minutes on 2 cores and the 120 minutes that
 CI allows. The five trimmed runs took about 22 minutes each, two at a time, and printed 40,366 to
 43,639 Newton iterations for their macro runs, against about 47,000 for the same 64 accesses before
-the dummy ring lost its devices and the reads were shortened. The run time on 8 cores is given
-below.
+the dummy ring lost its devices and the reads were shortened. A second run of `.ci/run` on a clean
+clone of commit c51826c, which changes only the ctrl bench (no row uses it), the plot script and
+documents against commit 1246dd9, used all 8 cores and took 1,835 s and 190.0 core-minutes, 0.6
+minutes over the 30 minutes aimed at, with the same verdicts and a values.csv identical to the
+2-core run's.
 
 ## Design
 
