@@ -447,6 +447,9 @@ about 22 minutes with two at a time. Against that, the model's block runs grew f
 offset samples to 30 of each (with a second SAE run in every cell sample), about 4.2 minutes a
 build, and the model is built 11 times (trimmed and replay at five corners, the model bench) and
 once more for the planted fault.
+A run of the same work on all 8 cores (commit c51826c, which changes no bench that a row uses) took
+1,835 s and 190.0 core-minutes, 0.6 minutes over the 30 aimed at there, with a values.csv identical
+to the 2-core run's.
 
 Read and write error model
 --------------------------
