@@ -8,7 +8,6 @@ from queltra.wrdata import increasing, read_table
 
 SIGNALS = 1 + pattern.BITS
 CLOCK_LOOKBACK_NS = 1.0
-SAMPLE_FRACTION = 0.9
 
 
 class ReadbackError(ValueError):
@@ -223,7 +222,7 @@ def measure(waveform, accesses, vdd, period_ns=pattern.PERIOD_NS):
             if time[-1] < start + period_ns:
                 raise TruncatedError(f"waveform ends at {time[-1]:.3f} ns, before read {number} at {edge:g} ns")
             raise ClockError(f"no rising clock within {period_ns:g} ns after {start:g} ns for read {number}")
-        sample = clock + SAMPLE_FRACTION * period_ns
+        sample = clock + pattern.SAMPLE_FRACTION * period_ns
         if sample > time[-1]:
             raise TruncatedError(f"waveform ends at {time[-1]:.3f} ns, before the sample of read {number} "
                                  f"at {sample:.3f} ns")

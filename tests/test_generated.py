@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from queltra import pattern, readback
+from queltra import pattern
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -70,8 +70,7 @@ def test_stimulus_holds_inputs_through_each_cycle():
 def test_run_ends_half_a_period_after_the_last_sample():
     accesses = pattern.short()
     lines, stop_ns = pattern.stimulus(accesses)
-    assert pattern.SAMPLE_FRACTION == readback.SAMPLE_FRACTION
-    last_sample = pattern.cycle_start_ns(len(accesses) - 1) + readback.SAMPLE_FRACTION * pattern.PERIOD_NS
+    last_sample = pattern.cycle_start_ns(len(accesses) - 1) + pattern.SAMPLE_FRACTION * pattern.PERIOD_NS
     assert stop_ns == pytest.approx(last_sample + pattern.PERIOD_NS / 2)
 
     # no clock edge after the last access's falling edge
