@@ -150,7 +150,7 @@ Every block worked at every crossing, and every project row without mismatch was
 
 The offset bench was run without mismatch and gave under 0.3 mV at every crossing, which shows
 only that the amplifier resolves both ends of its bisection there. Code 0 stays below the 37 mV
-that the search needs at the latch at every crossing, and every step adds at least 45 ps and 45 mV.
+that the model needs at the latch at every crossing, and every step adds at least 45 ps and 45 mV.
 The write at ss_hot_low ends 8.58 ns after its edge, which leaves 1.4 ns of a 10 ns clock, and the
 bitlines there are restored 0.79 ns before the next edge. These are the tightest sequences met in
 any run. At the crossings the ctrl bench still drove SAE from a stand-in for the replica (the

@@ -113,7 +113,8 @@ drive every input.
 Read access is taken from CLK at the macro pin crossing half supply to the last crossing of a Q bit
 through half supply toward the level sampled 9 ns after the edge. The figure of a run is its
 slowest bit over all its reads (32 in the trimmed bench, 2 in the short bench), and no figure is
-given when any read is wrong.
+given when any read is wrong. The figures at the code found are for code 2, and a part that keeps
+code 1 has not been run (Results).
 
 The minimum clock period and the minimum setup and hold have not been measured, and no timing arc
 has been characterized. The design notes (No 7 ns clock) give the reason that the benches keep a
@@ -201,8 +202,9 @@ The source of each figure is given as follows.
 The trimmed bench first runs the model's block runs at its corner and the engine's search against a
 behavioural macro whose bits fail with the model's probability. It then simulates the macro with
 the extracted array at the code found. That code was 2 at every corner, so the macro figures after
-trim are at code 2. The energy bench holds code 2, the code kept at tt, and the short bench code
-7, the longest sense-enable delay.
+trim are for code 2, the code that the search against the model kept. A part whose reads at code 0
+are all right keeps code 1, at which the macro has not been run (Trim code). The energy bench holds
+code 2, the code kept at tt, and the short bench code 7, the longest sense-enable delay.
 
 .. list-table:: Rows of the specification, run on commit 1246dd9
    :header-rows: 1
@@ -607,13 +609,16 @@ It steps the code up from 0 at 1.2 V and 25 C, writes and reads back the checker
 inverse at each code, and keeps the first code with no error plus one guard step. A part therefore
 leaves test with a code from 1 to 7, or at code 7 flagged without a guard step, or is rejected.
 
-Code 0 gives less split at the sense latch's inputs than the search needs, about 37 mV, at every
-corner (10.9 to 28.7 mV, project row latch_code0), so a typical part reads wrong bits at code 0 and
-steps up. Each code adds at least 53 ps of delay and 59 mV of bitline split at every corner
-(trim_step and trim_step_split), so one guard step carries the first passing code well past the 100 mV of the
-bitline_split row, and code 7 still gives at least 514 mV at mean - 3 sigma with the replica and
-timer mismatched (split_code7). In the run on commit 1246dd9 the search read 8 to 104 wrong bits of
-512 at code 0, none at code 1, and kept code 2 at every corner.
+Code 0 gives less split at the sense latch's inputs than the model needs, about 37 mV, at every
+corner (10.9 to 28.7 mV, project row latch_code0). That need is for a read whose failure is drawn
+afresh on every read. A part reads right wherever each column's latch split exceeds that column's
+own fixed offset, so a part may read every word right at code 0 and keep code 1. Each code adds at
+least 53 ps of delay and 59 mV of bitline split at every corner (trim_step and trim_step_split), so
+one guard step carries the first passing code well past the 100 mV of the bitline_split row, and
+code 7 still gives at least 514 mV at mean - 3 sigma with the replica and timer mismatched
+(split_code7). In the run on commit 1246dd9 the search against the model read 8 to 104 wrong bits
+of 512 at code 0, none at code 1, and kept code 2 at every corner, so the figures after trim in
+this datasheet are for code 2. The macro has not been run at code 1.
 
 The model of read and write errors is described in the design notes (Read and write error model).
 At tt the model bench gave the figures below. The latch split is taken at SAE's 10 % point, z is
@@ -722,6 +727,8 @@ The following have not been measured or made:
 - a Liberty view and its timing arcs, so the macro cannot be timed by a tool
 - the minimum clock period and the minimum setup and hold of every input
 - the energy an access at codes other than 2, the code kept at tt
+- the macro at code 1, which a part keeps when all its reads at code 0 are right, so no figure
+  after trim is given for such a part
 - the layout of the periphery, and with it extraction of anything but the array
 - the macro on silicon, and the production trim on a part
 

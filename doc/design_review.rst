@@ -260,8 +260,8 @@ Review of the drawn array, the model and the trim
 
 The macro with its drawn array, model, engine and flow was read as a designer would, with short
 runs at single corners beside a whole sign-off run of the same revision (G1 to G16). The revised
-plan was read once more by one reviewer (Q1 to Q5). Figures of the runs that cover each finding
-are in the README.
+plan was read once more by one reviewer (Q1 to Q5). A later reading of the documents against the
+engine added D1. Figures of the runs that cover each finding are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -408,3 +408,9 @@ are in the README.
      - CI budget at risk
      - The step limit is dropped as a lever, and energy has one run, at the code kept.
      - .ci/run on 2 cores and on 8.
+   * - D1
+     - The tester procedure gave the benches' access order, not the engine's, and the documents said
+       a typical part fails code 0.
+     - misleading documents
+     - The engine's order, and code 1 listed as not run.
+     - trim_rtl checks the order.

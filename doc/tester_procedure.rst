@@ -9,8 +9,8 @@ found at one supply and temperature and is kept for the whole range in use.
 
 The search is made by the trim-search engine (Trim-search engine reference, module queltra_trim),
 which drives the macro's ports on the tester. Its bench runs it in Icarus against a behavioural
-macro whose reads fail with the model's probability. The sequence below is written at the macro's
-ports, so it holds whether the engine or the tester's own pattern drives them.
+macro whose reads fail with the model's probability. The sequence below is the engine's, written at
+the macro's ports, so a tester pattern typed from it makes the same accesses in the same order.
 
 Conditions
 ----------
@@ -40,17 +40,18 @@ does not time the outputs.
 Test sequence
 -------------
 
-The sequence at each code is the one that the whole macro runs in its benches (``queltra/pattern.py``),
-64 accesses:
+The engine runs 64 accesses at each code:
 
 #. Write the checkerboard to words 0 to 15 in ascending order. An even word holds 0x5555 and an odd
    word 0xAAAA.
-#. For each word in ascending order, read it and expect its checkerboard word, then write the
-   inverse of that word to it.
+#. Read words 0 to 15 in ascending order and expect the checkerboard.
+#. Write the inverse of the checkerboard to words 0 to 15 in ascending order.
 #. Read words 15 to 0 in descending order and expect the inverse.
 
-Every Q bit changes from one read to the next, so an output that keeps the previous read's value
-fails. A code passes when all 32 reads return the expected word.
+Every Q bit changes from one read to the next, also from one code to the next, so an output that
+keeps the previous read's value fails. A code passes when all 32 reads return the expected word.
+The macro benches run the same words in another order, each word read and then overwritten with its
+inverse.
 
 Production trim
 ---------------
@@ -99,10 +100,15 @@ The kept code is not run again. The sense-enable delay rises with every code (th
 trim_step and trim_step_split rows ask for at least 45 ps and 45 mV of split a step), so the split
 at the kept code is at least that of the first passing code plus one step. In the column bench of
 the whole run on commit 1246dd9 the smallest step is 53 to 96 ps of delay and 59 to 85 mV of
-bitline split without mismatch over the five corners. Code 0 gives less split at the sense latch's inputs than the search needs at every corner
-(project row latch_code0, at most 37 mV), so a typical part steps up at least once, and code 7 gives
-at least 100 mV on the bitlines at mean - 3 sigma with the replica and timer mismatched (project
-row split_code7), so a part that first passes at code 7 still reads with margin.
+bitline split without mismatch over the five corners. Code 7 gives at least 100 mV on the bitlines
+at mean - 3 sigma with the replica and timer mismatched (project row split_code7), so a part that
+first passes at code 7 still reads with margin.
+
+Code 0 gives less split at the sense latch's inputs than the model needs at every corner (project
+row latch_code0, at most 37 mV). That need is for a read whose failure is drawn afresh on every
+read. A part reads right wherever each column's latch split exceeds that column's own fixed offset,
+so a part may read every word right at code 0 and keep code 1. The macro has not been run at
+code 1 (Queltra datasheet, Not characterized).
 
 What has been run
 -----------------

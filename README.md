@@ -48,7 +48,8 @@ SIGNOFF PASS for the drawn array (`signoff/array.toml`) and SIGNOFF PASS for the
 The leakage stretch row is missed, as stretch rows may be, and gates nothing. The 16 x 16 array is
 drawn and every macro bench simulates its extracted netlist (capacitance only). Every other block
 is simulated from its schematic. trimmed finds the code at each corner with the model and the
-trim-search engine, and kept code 2 at every corner.
+trim-search engine, and kept code 2 at every corner, so the figures after trim below are for code 2.
+A part whose reads at code 0 are all right keeps code 1, at which the macro has not been run.
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -73,7 +74,7 @@ The figures at each corner:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Trim code kept by the search | 2 | 2 | 2 | 2 | 2 |
+| Trim code kept by the search against the model | 2 | 2 | 2 | 2 | 2 |
 | Wrong bits in the search's 512 at code 0, and at code 1 | 8, 0 | 37, 0 | 104, 0 | 28, 0 | 8, 0 |
 | Read access at that code (ns) | 1.016 | 1.556 | 0.789 | 1.197 | 1.376 |
 | Earliest change of Q after a read's edge (ns) | 0.938 | 1.442 | 0.734 | 1.107 | 1.277 |
@@ -137,9 +138,10 @@ decoder 0.481 pJ, replica 0.295 pJ, timer 0.196 pJ and array 0.087 pJ, and 0.018
 cycle with CEN and every input quiet.
 
 The trim now sets the sense timing. Code 0 gives less split at the sense latch's inputs than the
-search needs at every corner, so the search reads wrong bits at code 0, passes code 1 and keeps
-code 2 with its guard step. The leakage stretch row is out of reach with this cell, because the
-long, low-threshold N2, N3 and N4 leak most, and stands in `signoff/pending` with its cause.
+model needs at every corner, so the search against the model reads wrong bits at code 0, passes
+code 1 and keeps code 2 with its guard step. The leakage stretch row is out of reach with this
+cell, because the long, low-threshold N2, N3 and N4 leak most, and stands in `signoff/pending` with
+its cause.
 
 The shortest bench of each block was also run at four crossings that the corners leave out
 (ss and ff at 1.08 V and 125 C, ss with best-case and ff with worst-case passives). Every block
@@ -211,8 +213,10 @@ wordlines fall one delay cell and three gates after SAE. LATCH falls as precharg
 precharge restores the replica bitline, which takes SAE down.
 
 The trim sets SAE where the split is just enough on each part. Code 0 gives less split at the sense
-latch's inputs than the search needs at every corner (10.9 to 28.7 mV, same run), and the
-search keeps the first clean code plus one guard step.
+latch's inputs than the model needs (37 mV, for a read whose failure is drawn afresh on every read)
+at every corner (10.9 to 28.7 mV, same run), and the search keeps the first clean code plus one
+guard step. A part reads right wherever each column's latch split exceeds that column's own fixed
+offset, so a part may pass at code 0 and keep code 1.
 
 A write first drives FB of the addressed row low, which cuts the feedback of its cells, and drives
 every BLB from its write driver (high for a '0', low for a '1'). The wordline rises at least 0.2 ns
