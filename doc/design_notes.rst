@@ -448,8 +448,8 @@ offset samples to 30 of each (with a second SAE run in every cell sample), about
 build, and the model is built 11 times (trimmed and replay at five corners, the model bench) and
 once more for the planted fault.
 A run of the same work on all 8 cores (commit c51826c, which changes no bench that a row uses) took
-1,835 s and 190.0 core-minutes, 0.6 minutes over the 30 aimed at there, with a values.csv identical
-to the 2-core run's.
+1,835 s and 190.0 core-minutes, 5.6 minutes over the plan's 25-minute aim there (0.6 over the
+specification's 30), with a values.csv identical to the 2-core run's.
 
 Read and write error model
 --------------------------

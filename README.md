@@ -174,9 +174,11 @@ CI allows. The five trimmed runs took about 22 minutes each, two at a time, and 
 43,639 Newton iterations for their macro runs, against about 47,000 for the same 64 accesses before
 the dummy ring lost its devices and the reads were shortened. A second run of `.ci/run` on a clean
 clone of commit c51826c, which changes only the ctrl bench (no row uses it), the plot script and
-documents against commit 1246dd9, used all 8 cores and took 1,835 s and 190.0 core-minutes, 0.6
-minutes over the 30 minutes aimed at, with the same verdicts and a values.csv identical to the
-2-core run's.
+documents against commit 1246dd9, used all 8 cores and took 1,835 s and 190.0 core-minutes, with
+the same verdicts and a values.csv identical to the 2-core run's. That is 5.6 minutes over the
+plan's aim of 25 minutes on 8 cores (0.6 over the specification's 30), because one trimmed corner
+takes about 26 minutes end to end. A run on commit 439b6ae, which changes only documents, took
+1,847 s and 188.3 core-minutes on 8 cores with the same verdicts.
 
 ## Design
 
