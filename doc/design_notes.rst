@@ -824,15 +824,15 @@ first drawn macro recorded 17.5 % at fs_hot. The model now times the '0' from it
 RWL, and trimmed prints the lag of RWL behind WL in the macro beside the one in the column run that
 the model is fitted to (whole run on commit 1246dd9, held to 2 cores):
 
-==========  ===================  ==================  ======================
+==========  ===================  ===================  ======================
 Corner      RWL lag, macro (ps)  RWL lag, model (ps)  Model below macro, '0'
-==========  ===================  ==================  ======================
+==========  ===================  ===================  ======================
 tt          33.1                 59.7                 9.8 %
 ss_cold     51.5                 100.9                13.7 %
 ff_hot      19.5                 38.0                 11.1 %
 sf_cold     45.8                 71.3                 14.6 %
 fs_hot      38.1                 72.9                 16.7 %
-==========  ===================  ==================  ======================
+==========  ===================  ===================  ======================
 
 Cause: in the column run RWL comes 19 to 49 ps later behind WL than in the macro, and the '0'
 bitline falls at about 1.8 mV a ps at tt, so the model starts the '0' too late by the difference, which
